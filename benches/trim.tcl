@@ -1,0 +1,205 @@
+set root [pwd]
+source [file join $root scripts bench.tcl]
+
+set directory [bench::environment DIR]
+set vdd [bench::environment VDD]
+set header [bench::environment HEADER]
+set netlist [bench::environment NETLIST]
+set engine [file join $root build cosim.vvp]
+if {![file readable $engine]} {
+    error "trim: no compiled logic at $engine; run make first"
+}
+set levels 15
+set half [expr {$vdd / 2}]
+
+bench::prepare $directory
+
+proc range {from to} {
+    set result {}
+    for {set i $from} {$i <= $to} {incr i} {
+        lappend result $i
+    }
+    return $result
+}
+
+# SHARED NETLIST
+# Every run places the same devices in the same order, so one seed gives them the same mismatch.
+# Each comparator sees its own taps, and a bench source puts the search input x on top of them:
+# INP = REF(k) + x/2 and INN = REF(16-k) - x/2, so x is the input from the comparator's own threshold.
+proc core {channel trim_drive cal_drive} {
+    global vdd levels netlist header
+    puts $channel ".include $header"
+    puts $channel [bench::options]
+    puts $channel ".include $netlist"
+    puts $channel "vdd vdd 0 $vdd"
+    puts $channel "vgb vgb 0 1.5"
+    puts $channel "vrt vrt 0 0.25"
+    puts $channel "vrb vrb 0 -0.15"
+    puts $channel "xbias vdd 0 vgb cal nbias pbias calh calhb bias"
+    puts $channel "xladder vdd 0 vrt vrb pbias [join [lmap k [range 1 $levels] {string cat ref$k}]] ladder"
+    foreach k [range 1 $levels] {
+        set bits [lmap bit [range 0 5] {string cat trim[expr {6 * ($k - 1) + $bit}]}]
+        puts $channel "xcomparator$k vdd 0 inp$k inn$k ref$k ref[expr {16 - $k}] strobe calh calhb [join $bits] nbias out$k outb$k comparator"
+        puts $channel "xload$k out$k 0 cparasitic c=5f"
+        puts $channel "vsearch_positive$k inp$k ref$k dc 0"
+        puts $channel "vsearch_negative$k inn$k ref[expr {16 - $k}] dc 0"
+    }
+    puts $channel "vstrobe strobe_source 0 pulse(0 $vdd 1n 50p 50p 950p 2n)"
+    puts $channel "rstrobe strobe_source strobe 50"
+    puts $channel "vclock clock_source 0 pulse($vdd 0 1n 50p 50p 950p 2n)"
+    puts $channel "rclock clock_source clock 50"
+    puts $channel $trim_drive
+    puts $channel $cal_drive
+    foreach i [range 0 89] {
+        puts $channel "rtrim$i trim_drive$i trim$i 1k"
+    }
+    puts $channel "rcal cal_drive cal 1k"
+}
+
+proc trim_sources {codes} {
+    global vdd
+    return [join [lmap i [range 0 89] {
+        set code [lindex $codes [expr {$i / 6}]]
+        string cat "vtrim$i trim_drive$i 0 [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
+    }] "\n"]
+}
+
+# A binary search on x for every comparator at once: a three-cycle transient a step with the
+# decision read in the last cycle. alter changes only the sources, so the mismatch stays.
+proc search {channel label} {
+    global levels half
+    foreach k [range 1 $levels] {
+        puts $channel "let x$k = 0"
+    }
+    puts $channel "let step = 0.032"
+    foreach s [range 1 8] {
+        foreach k [range 1 $levels] {
+            puts $channel "let positive = x$k / 2"
+            puts $channel "let negative = -x$k / 2"
+            puts $channel "alter vsearch_positive$k dc = \$&positive"
+            puts $channel "alter vsearch_negative$k dc = \$&negative"
+        }
+        puts $channel "tran 20p 6n 0 100p"
+        foreach k [range 1 $levels] {
+            puts $channel "meas tran decision$k find v(out$k) at=5.9n"
+            puts $channel "if decision$k > $half"
+            puts $channel "let x$k = x$k - step"
+            puts $channel "else"
+            puts $channel "let x$k = x$k + step"
+            puts $channel "end"
+        }
+        puts $channel "let step = step / 2"
+    }
+    foreach k [range 1 $levels] {
+        puts $channel "let ${label}$k = 1000 * x$k"
+        puts $channel "echo \"${label}$k = \$&${label}$k\""
+    }
+}
+
+proc search_deck {name title codes labels} {
+    global directory levels vdd
+    set deck [open [file join $directory $name] w]
+    puts $deck $title
+    core $deck [trim_sources [lindex $codes 0]] "vcal cal_drive 0 dc 0"
+    puts $deck ".control"
+    puts $deck "save [join [lmap k [range 1 $levels] {string cat v(out$k)}]]"
+    foreach label $labels code_set $codes {
+        foreach i [range 0 89] {
+            set code [lindex $code_set [expr {$i / 6}]]
+            puts $deck "alter vtrim$i dc = [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
+        }
+        search $deck $label
+    }
+    puts $deck ".endc\n.end"
+    close $deck
+}
+
+# ENGINE RUN
+set reset_end 6e-9
+set start_time 10e-9
+set stop 90e-9
+set trim_nodes [lmap i [lreverse [range 0 89]] {string cat trim_digital$i}]
+set therm_nodes [lmap k [lreverse [range 1 $levels]] {string cat out$k}]
+set therm_digital [lmap k [lreverse [range 1 $levels]] {string cat out_digital$k}]
+set logic "
+vreset reset 0 pwl(0 0 $reset_end 0 [expr {$reset_end + 30e-12}] $vdd)
+vstart start 0 pwl(0 0 $start_time 0 [expr {$start_time + 30e-12}] $vdd [expr {$start_time + 3e-9}] $vdd [expr {$start_time + 3.03e-9}] 0)
+ainputs \[clock reset start $therm_nodes\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
+.model logic_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
+alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $trim_nodes code3 code2 code1 code0\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\"\] delay=10p
+aoutputs \[done_digital cal_digital $trim_nodes\] \[done cal_drive [lmap node $trim_nodes {string map {trim_digital trim_drive} $node}]\] logic_out
+.model logic_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p"
+
+set deck [open [file join $directory engine.sp] w]
+puts $deck "crossclockflash trim search by the engine"
+core $deck $logic ""
+puts $deck ".tran 20p $stop 0 100p"
+puts $deck ".control"
+puts $deck "save v(done) [join [lmap i [range 0 89] {string cat v(trim$i)}]]"
+puts $deck "run"
+puts $deck "meas tran done_time when v(done)=$half rise=1"
+foreach i [range 0 89] {
+    puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$stop - 1e-9}]"
+}
+puts $deck ".endc\n.end"
+close $deck
+
+# Untrimmed at code 32, and code 40 for the step, side by side with the engine.
+search_deck before.sp "crossclockflash trip points before trim" [list [lrepeat $levels 32] [lrepeat $levels 40]] {untrimmed stepped}
+lassign [bench::ngspice_all $directory {engine.sp before.sp}] engine_log before_log
+set engine_figures [bench::figures $engine_log]
+set before_figures [bench::figures $before_log]
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "trim: ngspice gave no $name"
+    }
+    return [dict get $figures $name]
+}
+
+if {[figure $engine_figures done_time] > $stop - 4e-9} {
+    error "trim: the engine finished at [figure $engine_figures done_time], too late for its run"
+}
+set codes {}
+foreach k [range 1 $levels] {
+    set code 0
+    foreach bit [range 0 5] {
+        if {[figure $engine_figures trim_level[expr {6 * ($k - 1) + $bit}]] > $half} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    lappend codes $code
+}
+
+# After trim, with the codes that the engine found.
+search_deck after.sp "crossclockflash trip points after trim" [list $codes] {trimmed}
+set after_figures [bench::figures [bench::ngspice $directory after.sp]]
+
+# FIGURES
+# A search that ends at its edge reads 63.75 mV, which fails every row rather than hiding.
+set worst_untrimmed 0.0
+set worst_trimmed 0.0
+set margin 64
+set steps {}
+foreach k [range 1 $levels] {
+    set code [lindex $codes [expr {$k - 1}]]
+    set margin [expr {min($margin, $code, 63 - $code)}]
+    set untrimmed [figure $before_figures untrimmed$k]
+    set stepped [figure $before_figures stepped$k]
+    set trimmed [figure $after_figures trimmed$k]
+    lappend steps [expr {($stepped - $untrimmed) / 8.0}]
+    set worst_untrimmed [expr {max($worst_untrimmed, abs($untrimmed))}]
+    set worst_trimmed [expr {max($worst_trimmed, abs($trimmed))}]
+    puts "trim_code_$k = $code"
+    if {$k in {1 2 14 15}} {
+        puts "offset_untrimmed_${k}_mv = [format %.2f $untrimmed]"
+        puts "offset_trimmed_${k}_mv = [format %.2f $trimmed]"
+    }
+}
+puts "offset_untrimmed_mv = [format %.2f $worst_untrimmed]"
+puts "offset_trimmed_mv = [format %.2f $worst_trimmed]"
+puts "code_margin = $margin"
+puts "trim_step_mv = [format %.3f [expr {[tcl::mathop::+ {*}$steps] / $levels}]]"
+puts "calibration_ns = [format %.2f [expr {1e9 * ([figure $engine_figures done_time] - $start_time)}]]"
+puts "cpu_s = [bench::cpu_seconds]"

@@ -1,0 +1,136 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+schematic runs of the bench named.
+
+Bias, hold buffer and ladder
+----------------------------
+
+PBIAS settled slowly
+  PBIAS took 450 ns to settle after the supply ramp, because about 10 pF of mirror gates hung on a
+  20 uA diode. The PBIAS diode now carries four units at 80 uA and settles in about 230 ns.
+
+Ladder common mode moved with a new mirror ratio
+  A ratio of 48 on a 100 um follower moved the ladder common mode 3.8 mV from the bus, because the
+  follower's current density no longer matched the replicas. The follower went back to 45 units on
+  90 um against 15 units on 30 um in each replica.
+
+Follower lost current at the top of the range at ss_cold
+  A 0.8 mA follower of 40 um lost current near +0.25 V input at ss_cold, with HD3 at -44 dBc. A
+  wider follower and source brought HD3 to -60 dBc.
+
+Clock buffer
+------------
+
+Sampling instant followed VDDCLK
+  The first clock buffer moved its settled sampling instant 12.6 to 19.3 ps for a 100 mV step on
+  VDDCLK (``aperture``), against 3 ps. With 0.85 V of swing on about 1.1 V the pair's on device sat
+  in triode, so the shape of the CML waveform changed with the rail, and a gate biased to its average
+  moved both of its levels. The pair's input common mode now hangs a replica VGS below VDDCLK, so
+  the pair, its loads and the tail node move with the rail and only the tail device sees the step.
+  The figure is now 0.8 to 1.7 ps.
+
+A fixed drop from the rail fitted no corner
+  The tail needs 0.1 V at ss_cold while ff_hot needs about 0.5 V of drop to keep the CML low above
+  the tail. The drop now tracks the pair's VGS through a replica device.
+
+Replica tracked 93 % of the step
+  The replica's output conductance and the pair's body effect left 2.5 to 3.3 ps of static shift at
+  the top threshold. A 17 k resistor from VDDCLK lets the input common mode rise 3 % faster than the
+  rail.
+
+Swing servo missed the tail's own drain dependence
+  A servo on a replica branch let the swing change 5 to 7 % per 100 mV, because the main tail's
+  current followed its drain while the on device was in triode. The servo now senses the loads' own
+  common mode against a replica rppd, and it runs faster (37 MHz unity gain at tt) because the tail
+  now sees the whole step.
+
+Reference mirror followed VDDCLK
+  A 1 um reference mirror moved the servo reference 3 % per 100 mV. It was lengthened to 4 um.
+
+Slow settling after the step
+  The input coupling capacitors settled in 24 ns, and 2.2 pF into 4 k with a 10 pF gate-level
+  capacitor left a 14 ns tail inside the measurement window. Smaller bias resistors (1.5 k and
+  500 ohm) and 1.5 pF into 4 k with 5 pF brought both near 6 to 7 ns.
+
+The aperture bench averaged too early
+  The first deck averaged cycles 10 to 19 after each step, 20 to 38 ns, instead of the ten cycles
+  from 60 ns that the bench is meant to read. This inflated the first figures and was corrected.
+
+STROBE spread over corners
+  STROBE from an AC-coupled inverter chain fell 190 to 680 ps after the sampling instant over
+  corners. A 16 um switch replica on GATE with its source at VRB now triggers the chain with the
+  sampling edge itself, giving 262 to 437 ps.
+
+Servo phase margin
+  The first servo had 59 degrees. Compensation brought it to 67 to 77 degrees over corners.
+
+Bench replicas read displacement current
+  Threshold replicas tied to GATE read their gate-drain displacement current (about 1.5 uA/um at
+  3 V/ns) instead of channel current. The crossing bench now takes thresholds from a DC sweep of
+  separate replicas.
+
+Hold droop was the pedestal
+  The first hold bench read a 15 mV droop, which was the sampling pedestal. A run with a flat input
+  now separates the leakage.
+
+Edge slope at the top of the window is not met
+  The top crossing (+0.25 V input) lies 60 to 130 mV below the high level of GATE, where the off
+  device turns on from weak inversion and the edge follows the input sine. Wider pairs, a
+  cross-coupled pair and more current did not raise it, and the least slope is 0.7 to 1.5 V/ns
+  against the plan's 3.3 V/ns. It stays open, and the sampler's SFDR row shows its effect.
+
+Comparator
+----------
+
+Trim units mirrored from NBIAS were too strong
+  The smallest unit carried 1.5 uA, ten times the step that these pairs need, and one unit moved
+  the trip beyond 250 mV. The unit current now comes from a local replica of both pairs, so the
+  step follows their transconductance over corners (2.9 mV at tt).
+
+Drain-steered units gave a non-monotonic trim
+  The capacitance of the first-stage nodes moved with each bit, so code 31 gave -74 mV and code 32
+  gave +115 mV. Each bit now has two equal sources, one on each side.
+
+Switched trim gates did not settle in two cycles
+  With the gates of the units switched between the trim bias and ground, every code change took
+  gate charge from the trim bias node, which recovered over several cycles. The engine then kept
+  bits on stale decisions and ended near codes 48 and 15 in a mismatch run. The gates now stay at
+  the trim bias with a 150 fF capacitor, and each unit is switched in its source.
+
+Hysteresis of 10 mV
+  The NAND inputs loaded the latch unevenly, depending on the state of the SR latch. Inverter
+  buffers now sit between them.
+
+Kickback from a clocked tail
+  A clocked tail kicked the gate nodes by 170 mV through the switches, giving -60 mV of offset at
+  comparator 1 at ss_cold that calibration cannot reproduce. The pairs now have no clocked tail.
+
+Slow regeneration at ss_cold
+  The latch stalled near VTn + |VTp| at 1.08 V and took about 900 ps at 8 mV. A 2 um latch NMOS and
+  a 0.6 um first-stage reset brought the decision to 674 ps.
+
+Tools
+-----
+
+ngspice's Icarus bridge passes 32 bits a port
+  The calibration engine's 96 output bits on one port hung ngspice, and widths that are whole
+  words showed only the lowest word. The engine's outputs now leave in three 32-bit ports.
+
+XSPICE bridges cut the truncation tolerance
+  ngspice sets trtol to 1 wherever an XSPICE device is present, and the converter ran at about
+  7 ns of simulated time a minute. The run folder's init restores trtol to 7, the ngspice default
+  for circuits without XSPICE devices, which made the run about twice as fast. A converter run with
+  trtol at 1 for comparison was not made.
+
+A looser reltol made the converter diverge
+  With reltol at 1e-3 instead of 1e-4 the converter ran about twice as fast, but GATE swung to
+  +-117 V in every ramp segment. The runs keep 1e-4, and the converter bench now fails a segment
+  whose GATE leaves -1 to 2 V.
+
+The converter was too long for one run
+  The whole converter for 470 ns took over an hour of CPU at one corner. The calibration now runs
+  alone, and the ramp runs in four segments side by side with the codes that the engine found. A
+  check with two decks that differ only in sources and bridges gave the same mismatch draws to six
+  digits, since ngspice draws them per device in the order of the netlist.
