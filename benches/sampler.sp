@@ -51,34 +51,20 @@ xload_therm15 therm15 0 cparasitic c=5f
 xload_clkout clkout 0 cparasitic c=5f
 
 .csparam half={vdd/2}
-.tran 5p 150n 0 10p
+.tran 10p 150n 0 40p
 .control
 save outp outn strobe
 run
 let bus = v(outp) - v(outn)
-echo "" > samples_high.txt
+echo "" > samples.txt
 let i = 0
 while i < 64
   let edge = i + 11
   meas tran instant when v(strobe)=$&half rise=$&edge
   meas tran sample find bus at=$&instant
-  echo "$&sample" >> samples_high.txt
+  echo "$&sample" >> samples.txt
   let i = i + 1
 end
-* Analysis time adds up over both runs, so it is printed once at the end.
-alter @vinp[sin] = [ 0.05 0.2 54.6875meg 0 0 0 ]
-alter @vinn[sin] = [ 0.05 -0.2 54.6875meg 0 0 0 ]
-tran 5p 150n 0 10p
 rusage time
-let bus = v(outp) - v(outn)
-echo "" > samples_low.txt
-let i = 0
-while i < 64
-  let edge = i + 11
-  meas tran instant when v(strobe)=$&half rise=$&edge
-  meas tran sample find bus at=$&instant
-  echo "$&sample" >> samples_low.txt
-  let i = i + 1
-end
 .endc
 .end

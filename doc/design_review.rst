@@ -42,7 +42,7 @@ fix, and the bench whose figure shows it.
        phasors
      - major
      - Slope of at least 3.3 V/ns over the whole crossing window, three other terms at -52 dBc
-     - ``crossing`` (crossing time and least slope), ``sampler`` (242 and 55 MHz)
+     - ``crossing`` (crossing time and least slope), ``sampler`` (242 MHz); the run near 60 MHz is not made yet
    * - STROBE fires before the bus settles at the early end, or after the switch reopens at the
        late end
      - major

@@ -79,10 +79,20 @@ Edge slope at the top of the window is not met
   The top crossing (+0.25 V input) lies 60 to 130 mV below the high level of GATE, where the off
   device turns on from weak inversion and the edge follows the input sine. Wider pairs, a
   cross-coupled pair and more current did not raise it, and the least slope is 0.7 to 1.5 V/ns
-  against the plan's 3.3 V/ns. It stays open, and the sampler's SFDR row shows its effect.
+  against the plan's 3.3 V/ns. It stays open, and the sampler's SFDR row shows its effect: 35.7 dB
+  at tt, 42.8 dB at ss_cold and 34.9 dB at ff_hot against 40 dB (``sampler``, schematic). A larger
+  bench sine (0.5 V a side) raised the top slope at tt from 0.96 to 1.36 V/ns in a static run, but
+  it also moved STROBE and was not adopted.
 
 Comparator
 ----------
+
+Offset after trim above 4 mV
+  The trim bench finds 4.75 to 8.25 mV after trim over the three corners and two samples. The
+  engine keeps the largest code that still reads high, so each residual lies up to one step (2.2 to
+  3.3 mV) below zero, and in calibration the outer comparators read their threshold a few mV above
+  normal operation, where the gates see the bench sources instead of their own taps. This row is
+  open after one attempt.
 
 Trim units mirrored from NBIAS were too strong
   The smallest unit carried 1.5 uA, ten times the step that these pairs need, and one unit moved

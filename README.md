@@ -18,7 +18,29 @@ The main figure is endpoint-fit code transitions within 0.35 LSB after trim.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists of the cells, with estimated wire loads, run
+through `signoff` with the configuration `signoff/crossclockflash.toml` at the commit that adds this
+table. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The
+converter and trim runs use the kit's mismatch libraries with fixed seeds. Nothing is extracted from
+a layout yet, and the real-number model is not built.
+
+| Figure (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Distinct codes (converter) | at least 16 | CONV_CODES |
+| Largest transition error, endpoint fit (converter) | at most 0.35 LSB | CONV_INL |
+| Ramp step (converter) | at most 0.1 LSB | CONV_STEP |
+| Power, 500 MS/s (converter) | at most 15 mW | CONV_POWER | not run | not run |
+| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 1.50 ps | 0.83 ps | 1.73 ps |
+| Inverter-chain clock under the same step (aperture) | printed | 71.5 ps | 124.4 ps | 29.5 ps |
+| Swing servo phase margin (servo) | at least 60 degrees | 71.9 | 66.9 | 77.4 |
+| SFDR, 242 MHz, 0.8 Vpp differential (sampler) | at least 40 dB | 35.7 dB | 42.8 dB | 34.9 dB |
+| Comparator decision at 12.5 mV (decision) | at most 800 ps | 511 ps | 672 ps | 515 ps |
+| Offset after trim, worst of 15 comparators and two samples (trim) | at most 4 mV | 7.25 mV | 6.25 mV | 8.25 mV |
+| Codes left to either end of the trim range (trim) | at least 1 | 20 | 10 | 21 |
+| Offset before trim, reported (trim) | none | 44.8 mV | 50.8 mV | 46.3 mV |
+| Trim step (trim) | none | 2.9 mV | 2.2 mV | 3.3 mV |
+
+Rows that are not met stand in `signoff/pending` with their reasons.
 
 ## Sign-off
 
