@@ -152,7 +152,7 @@ foreach segment [range 0 [expr {$segments - 1}]] {
     puts $deck "crossclockflash ramp segment $segment at $::env(SIGNOFF_CORNER)"
     core $deck "vinp inp_source 0 pwl(0 $positive_low $settle $positive_low $end $positive_high)
 vinn inn_source 0 pwl(0 $negative_low $settle $negative_low $end $negative_high)" $trim_sources "vcal cal_drive 0 0"
-    set saved [concat v(xcore.gate) v(clkout) v(inp) v(inn) [lmap k [range 1 15] {string cat v(therm$k)}]]
+    set saved [concat v(xcore.gate) v(clkout) v(inp_source) v(inn_source) [lmap k [range 1 15] {string cat v(therm$k)}]]
     puts $deck ".options interp
 .tran 20p $stop 0 100p
 .control
@@ -177,13 +177,14 @@ echo \"power_mw = \$&power_mw\"
 set logs [bench::ngspice_all $directory $decks]
 
 # MEASURE
+# The input of a conversion is the bench source behind its 50 ohm, which the sampling edge does not kick.
 set pairs {}
 set powers {}
 foreach segment [range 0 [expr {$segments - 1}]] {
     lappend powers [figure [bench::figures [lindex $logs $segment]] power_mw]
     lassign [lindex $windows $segment] from to count
     set table [conversions::read_table [file join $directory segment$segment.txt]]
-    set names [lmap name [dict get $table names] {regsub {^v\((?:xcore\.)?([a-z0-9]+)\)$} $name {\1}}]
+    set names [lmap name [dict get $table names] {regsub {^v\((?:xcore\.)?([a-z0-9_]+)\)$} $name {\1}}]
     set table [dict replace $table names $names]
     set gate_index [conversions::column $table gate]
     set gate_values [lmap row [dict get $table rows] {lindex $row $gate_index}]
@@ -193,7 +194,7 @@ foreach segment [range 0 [expr {$segments - 1}]] {
         error "converter: GATE of segment $segment spans $gate_low to $gate_high V, so the run diverged"
     }
     set gate_level [expr {($gate_high + $gate_low) / 2.0}]
-    set segment_pairs [conversions::pairs $table -gate gate -gate_level $gate_level -clock clkout -logic_level $half -positive inp -negative inn -after $from]
+    set segment_pairs [conversions::pairs $table -gate gate -gate_level $gate_level -clock clkout -logic_level $half -positive inp_source -negative inn_source -after $from]
     if {[llength $segment_pairs] < $count} {
         error "converter: segment $segment gave [llength $segment_pairs] conversions, not $count"
     }

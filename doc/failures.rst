@@ -139,6 +139,11 @@ A looser reltol made the converter diverge
   +-117 V in every ramp segment. The runs keep 1e-4, and the converter bench now fails a segment
   whose GATE leaves -1 to 2 V.
 
+The ramp step read 0.14 LSB at ss_cold
+  The converter first took each conversion's input from the node behind the 50 ohm resistor, where
+  the sampling edge kicks the input by a few mV, so consecutive conversions differed by up to 7 mV
+  while the source stepped 4.5 mV. The bench now reads the bench source.
+
 The converter was too long for one run
   The whole converter for 470 ns took over an hour of CPU at one corner. The calibration now runs
   alone, and the ramp runs in four segments side by side with the codes that the engine found. A

@@ -18,18 +18,18 @@ The main figure is endpoint-fit code transitions within 0.35 LSB after trim.
 
 ## Results
 
-Every figure below comes from the schematic netlists of the cells, with estimated wire loads, run
-through `signoff` with the configuration `signoff/crossclockflash.toml` at the commit that adds this
-table. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The
+Every figure below comes from the schematic netlists of the cells, with estimated wire loads, in
+`signoff sim` runs of each bench and corner with `signoff/crossclockflash.toml` at the commit that
+adds this table. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The
 converter and trim runs use the kit's mismatch libraries with fixed seeds. Nothing is extracted from
 a layout yet, and the real-number model is not built.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Distinct codes (converter) | at least 16 | CONV_CODES |
-| Largest transition error, endpoint fit (converter) | at most 0.35 LSB | CONV_INL |
-| Ramp step (converter) | at most 0.1 LSB | CONV_STEP |
-| Power, 500 MS/s (converter) | at most 15 mW | CONV_POWER | not run | not run |
+| Distinct codes (converter) | at least 16 | 16 | 16 | 16 |
+| Largest transition error, endpoint fit (converter, see below) | at most 0.35 LSB | 0.122 LSB | 0.180 LSB | 0.092 LSB |
+| Ramp step (converter, see below) | at most 0.1 LSB | 0.098 LSB | 0.143 LSB | 0.092 LSB |
+| Power, 500 MS/s (converter) | at most 15 mW at tt | 9.47 mW | 7.87 mW | 9.35 mW |
 | Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 1.50 ps | 0.83 ps | 1.73 ps |
 | Inverter-chain clock under the same step (aperture) | printed | 71.5 ps | 124.4 ps | 29.5 ps |
 | Swing servo phase margin (servo) | at least 60 degrees | 71.9 | 66.9 | 77.4 |
@@ -39,6 +39,11 @@ a layout yet, and the real-number model is not built.
 | Codes left to either end of the trim range (trim) | at least 1 | 20 | 10 | 21 |
 | Offset before trim, reported (trim) | none | 44.8 mV | 50.8 mV | 46.3 mV |
 | Trim step (trim) | none | 2.9 mV | 2.2 mV | 3.3 mV |
+
+The converter figures above were read against the input node behind the 50 ohm source resistor,
+where the sampling edge kicks the input by a few mV, so consecutive conversions there differ by up to
+7 mV at ss_cold although the source steps 4.5 mV (0.09 LSB). The converter bench now reads the bench
+source itself, and its transition and step figures from that reading were not in these runs.
 
 Rows that are not met stand in `signoff/pending` with their reasons.
 
