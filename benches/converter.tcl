@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts conversions.tcl]
 source [file join $root scripts linearity.tcl]
+source [file join $root scripts cpu.tcl]
 
 set directory [bench::environment DIR]
 set vdd [bench::environment VDD]
@@ -13,20 +14,20 @@ if {![file readable $engine]} {
 set half [expr {$vdd / 2}]
 
 # SCHEDULE
-# The engine calibrates in one run. The ramp then runs in four segments side by side, each from
-# its own operating point with the codes that the engine found; every run places the same devices
-# in the same order, so the seed gives them the same mismatch.
+# The engine calibrates once. The ramp then runs in segments side by side, each from its own
+# operating point with the logic restoring the codes that the engine found. Every run places the
+# same devices in the same order, so the seed gives them the same mismatch.
 set period 2e-9
-set reset_end 10e-9
-set start_time 20e-9
-set calibration_stop 100e-9
-set settle 24e-9
-set ramp_low -0.41
-set ramp_high 0.41
+set reset_end 1e-9
+set start_time 50e-9
+set calibration_stop 122e-9
+set settle 8e-9
+set lsb 0.05
+set ramp_low -0.40
+set ramp_high 0.40
 set ramp_step 0.0045
-set segments 4
-set conversions [expr {int(ceil(($ramp_high - $ramp_low) / $ramp_step))}]
-set per_segment [expr {int(ceil(double($conversions) / $segments))}]
+set split_codes {4 8 12}
+set overlap 2
 set common 0.05
 
 bench::prepare $directory
@@ -41,9 +42,9 @@ proc range {from to} {
 }
 
 # CORE
-# Supplies, references, the 50 ohm clock and input sources and the core, common to every run.
-proc core {channel input trim_drive cal_drive} {
-    global root vdd vddclk
+# Supplies and references through 10 ohm, clock and input through 50 ohm, and the core with its logic.
+proc core {channel input logic} {
+    global root vdd vddclk half engine
     puts $channel ".include header_mismatch.spice"
     puts $channel [bench::options]
     puts $channel ".include [bench::environment NETLIST]"
@@ -52,11 +53,14 @@ proc core {channel input trim_drive cal_drive} {
     puts $channel "
 vdd vdd 0 $vdd
 vddclk vddclk 0 $vddclk
-vgb vgb 0 1.5
-vrt vrt 0 0.25
-vrb vrb 0 -0.15
-vckp ckp_source 0 sin(0.6 0.3 500meg 0 0 0)
-vckn ckn_source 0 sin(0.6 -0.3 500meg 0 0 0)
+vgb vgb_source 0 1.5
+vrt vrt_source 0 0.25
+vrb vrb_source 0 -0.15
+rgb vgb_source vgb 10
+rrt vrt_source vrt 10
+rrb vrb_source vrb 10
+vckp ckp_source 0 sin(0.6 0.5 500meg 0 0 0)
+vckn ckn_source 0 sin(0.6 -0.5 500meg 0 0 0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 $input
@@ -70,12 +74,27 @@ xcore vdd vddclk 0 vgb vrt vrb inp inn ckp ckn cal
         puts $channel "xload_therm$k therm$k 0 cparasitic c=5f"
     }
     puts $channel "xload_clkout clkout 0 cparasitic c=5f"
-    puts $channel $trim_drive
-    puts $channel $cal_drive
     foreach i [range 0 89] {
         puts $channel "rtrim$i trim_drive$i trim$i 1k"
     }
     puts $channel "rcal cal_drive cal 1k"
+    foreach bit [range 0 3] {
+        puts $channel "rcode$bit code_drive$bit d$bit 1k"
+        puts $channel "xload_code$bit d$bit 0 cparasitic c=5f"
+    }
+    set trim_digital [lmap i [lreverse [range 0 89]] {string cat trim_digital$i}]
+    set therm_digital [lmap k [lreverse [range 1 15]] {string cat therm_digital$k}]
+    set code_digital [lmap bit [lreverse [range 0 3]] {string cat code_digital$bit}]
+    lassign $logic reset start arguments
+    puts $channel "
+vreset reset 0 $reset
+vstart start 0 $start
+ainputs \[clkout reset start [lmap k [lreverse [range 1 15]] {string cat therm$k}]\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
+.model logic_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
+alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $trim_digital $code_digital\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\" $arguments\] delay=10p
+aoutputs \[done_digital cal_digital $trim_digital $code_digital\] \[done cal_drive [lmap node $trim_digital {string map {trim_digital trim_drive} $node}] [lmap node $code_digital {string map {code_digital code_drive} $node}]\] logic_out
+.model logic_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p"
 }
 
 proc level {value} {
@@ -83,64 +102,94 @@ proc level {value} {
     return [list [format %.6f [expr {$common + $value / 2}]] [format %.6f [expr {$common - $value / 2}]]]
 }
 
-# CALIBRATION RUN
-set trim_digital [lmap i [lreverse [range 0 89]] {string cat trim_digital$i}]
-set therm_digital [lmap k [lreverse [range 1 15]] {string cat therm_digital$k}]
-set logic "
-vreset reset 0 pwl(0 0 $reset_end 0 [expr {$reset_end + 30e-12}] $vdd)
-vstart start 0 pwl(0 0 $start_time 0 [expr {$start_time + 30e-12}] $vdd [expr {$start_time + 3e-9}] $vdd [expr {$start_time + 3.03e-9}] 0)
-ainputs \[clkout reset start [lmap k [lreverse [range 1 15]] {string cat therm$k}]\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
-.model logic_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
-alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $trim_digital code3 code2 code1 code0\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\"\] delay=10p
-aoutputs \[done_digital cal_digital $trim_digital\] \[done cal_drive [lmap node $trim_digital {string map {trim_digital trim_drive} $node}]\] logic_out
-.model logic_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p"
-lassign [level $ramp_low] positive negative
-set deck [open [file join $directory calibration.sp] w]
-puts $deck "crossclockflash calibration at $::env(SIGNOFF_CORNER)"
-core $deck "vinp inp_source 0 $positive\nvinn inn_source 0 $negative" $logic ""
-puts $deck ".tran 20p $calibration_stop 0 100p
-.control
-save v(done) [join [lmap i [range 0 89] {string cat v(trim$i)}]]
-run
-meas tran done_time when v(done)=$half rise=1"
-foreach i [range 0 89] {
-    puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$calibration_stop - 1e-9}]"
-}
-puts $deck ".endc\n.end"
-close $deck
-
-set figures [bench::figures [bench::ngspice $directory calibration.sp]]
 proc figure {figures name} {
     if {![dict exists $figures $name]} {
         error "converter: ngspice gave no $name"
     }
     return [dict get $figures $name]
 }
+
+proc gate_table {path} {
+    set table [conversions::read_table $path]
+    set names [lmap name [dict get $table names] {regsub {^v\((?:xcore\.)?([a-z0-9_]+)\)$} $name {\1}}]
+    return [dict replace $table names $names]
+}
+
+# At ss_cold the solver puts spikes of a few volts on GATE in the first four cycles from the
+# operating point, so the check for a diverged run reads GATE from the fifth cycle on.
+proc settled_gate {table} {
+    global period
+    set gate_index [conversions::column $table gate]
+    set time_index [conversions::column $table time]
+    return [lmap row [dict get $table rows] {
+        if {[lindex $row $time_index] < 5 * $period} continue
+        lindex $row $gate_index
+    }]
+}
+
+set reset_wave "pwl(0 0 $reset_end 0 [expr {$reset_end + 30e-12}] $vdd)"
+
+# CALIBRATION RUN
+lassign [level $ramp_low] positive negative
+set deck [open [file join $directory calibration.sp] w]
+puts $deck "crossclockflash calibration at $::env(SIGNOFF_CORNER)"
+core $deck "vinp inp_source 0 $positive\nvinn inn_source 0 $negative" [list $reset_wave "pwl(0 0 $start_time 0 [expr {$start_time + 30e-12}] $vdd [expr {$start_time + 3e-9}] $vdd [expr {$start_time + 3.03e-9}] 0)" ""]
+puts $deck ".options interp
+.tran 20p $calibration_stop 0 100p
+.control
+save v(done) v(xcore.gate) [join [lmap i [range 0 89] {string cat v(trim$i)}]]
+run
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt v(xcore.gate)
+meas tran done_time when v(done)=$half rise=1"
+foreach i [range 0 89] {
+    puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$calibration_stop - 1e-9}]"
+}
+puts $deck "rusage time\n.endc\n.end"
+close $deck
+
+set calibration_log [bench::ngspice $directory calibration.sp]
+set figures [bench::figures $calibration_log]
 if {[figure $figures done_time] > $calibration_stop - 4e-9} {
     error "converter: calibration ended at [figure $figures done_time], too late for its run"
 }
-set codes {}
-foreach k [range 1 15] {
-    set code 0
-    foreach bit [range 0 5] {
-        if {[figure $figures trim_level[expr {6 * ($k - 1) + $bit}]] > $half} {
-            incr code [expr {1 << $bit}]
-        }
-    }
-    lappend codes $code
+set codes [conversions::trim_codes [lmap i [range 0 89] {figure $figures trim_level$i}] $half]
+
+# The gate level starts from the operating point with the clock stopped and takes about twenty
+# cycles to settle under the running clock, so CAL_START waits 25 cycles, and the run prints the
+# level's spread over the last four cycles before it and its move until the end of the run.
+set table [gate_table [file join $directory calibration.txt]]
+set gate_values [settled_gate $table]
+if {[tcl::mathfunc::max {*}$gate_values] > 2.0 || [tcl::mathfunc::min {*}$gate_values] < -1.0} {
+    error "converter: GATE of the calibration run leaves -1 to 2 V, so the run diverged"
 }
-set trim_sources [join [lmap i [range 0 89] {
-    set code [lindex $codes [expr {$i / 6}]]
-    string cat "vtrim$i trim_drive$i 0 [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
-}] "\n"]
+set first_cycle [expr {round($start_time / $period) - 4}]
+set before [conversions::mid_levels $table gate $period [expr {$first_cycle * $period}] [expr {($first_cycle + 4) * $period}]]
+set after [conversions::mid_levels $table gate $period [expr {$calibration_stop - 2 * $period}] [expr {$calibration_stop - $period}]]
+set gate_drift [expr {[tcl::mathfunc::max {*}$before] - [tcl::mathfunc::min {*}$before]}]
+set gate_settle [expr {[lindex $after end] - [lindex $before end]}]
+set gate_mid [lindex $before end]
 
 # RAMP SEGMENTS
+# Segments split midway between nominal transitions, and each reaches two conversions past its
+# split on either side. A transition that moved 20 mV from nominal can still fall in an overlap.
+set splits [conversions::split_inputs $split_codes $lsb]
+set edges [concat $ramp_low $splits $ramp_high]
+set segments [llength $splits]
+incr segments
+set restore "\"+trim=[conversions::trim_hex $codes]\""
 set decks {}
 set windows {}
 foreach segment [range 0 [expr {$segments - 1}]] {
-    set first [expr {$segment * $per_segment}]
-    set last [expr {min(($segment + 1) * $per_segment, $conversions)}]
+    set first [expr {int(floor(([lindex $edges $segment] - $ramp_low) / $ramp_step + 1e-9))}]
+    set last [expr {int(ceil(([lindex $edges [expr {$segment + 1}]] - $ramp_low) / $ramp_step - 1e-9))}]
+    if {$segment > 0} {
+        incr first -$overlap
+    }
+    if {$segment < $segments - 1} {
+        incr last $overlap
+    }
     set low [expr {$ramp_low + $first * $ramp_step}]
     set high [expr {$ramp_low + $last * $ramp_step}]
     set end [expr {$settle + ($last - $first) * $period}]
@@ -151,8 +200,8 @@ foreach segment [range 0 [expr {$segments - 1}]] {
     set deck [open [file join $directory $name] w]
     puts $deck "crossclockflash ramp segment $segment at $::env(SIGNOFF_CORNER)"
     core $deck "vinp inp_source 0 pwl(0 $positive_low $settle $positive_low $end $positive_high)
-vinn inn_source 0 pwl(0 $negative_low $settle $negative_low $end $negative_high)" $trim_sources "vcal cal_drive 0 0"
-    set saved [concat v(xcore.gate) v(clkout) v(inp_source) v(inn_source) [lmap k [range 1 15] {string cat v(therm$k)}]]
+vinn inn_source 0 pwl(0 $negative_low $settle $negative_low $end $negative_high)" [list $reset_wave 0 $restore]
+    set saved [concat v(xcore.gate) v(clkout) v(inp_source) v(inn_source) v(d3) v(d2) v(d1) v(d0)]
     puts $deck ".options interp
 .tran 20p $stop 0 100p
 .control
@@ -168,6 +217,7 @@ meas tran supply_vrt avg i(vrt) from=$settle to=$end
 meas tran supply_vrb avg i(vrb) from=$settle to=$end
 let power_mw = -1000 * ($vdd * supply_vdd + $vddclk * supply_vddclk + 1.5 * supply_vgb + 0.25 * supply_vrt - 0.15 * supply_vrb)
 echo \"power_mw = \$&power_mw\"
+rusage time
 .endc
 .end"
     close $deck
@@ -178,27 +228,41 @@ set logs [bench::ngspice_all $directory $decks]
 
 # MEASURE
 # The input of a conversion is the bench source behind its 50 ohm, which the sampling edge does not kick.
-set pairs {}
+set segment_pairs {}
 set powers {}
+set durations {}
+set run_seconds [list [cpu::analysis_seconds $calibration_log]]
 foreach segment [range 0 [expr {$segments - 1}]] {
-    lappend powers [figure [bench::figures [lindex $logs $segment]] power_mw]
+    set log [lindex $logs $segment]
+    lappend run_seconds [cpu::analysis_seconds $log]
     lassign [lindex $windows $segment] from to count
-    set table [conversions::read_table [file join $directory segment$segment.txt]]
-    set names [lmap name [dict get $table names] {regsub {^v\((?:xcore\.)?([a-z0-9_]+)\)$} $name {\1}}]
-    set table [dict replace $table names $names]
-    set gate_index [conversions::column $table gate]
-    set gate_values [lmap row [dict get $table rows] {lindex $row $gate_index}]
+    lappend powers [figure [bench::figures $log] power_mw]
+    lappend durations [expr {$to - $from}]
+    set table [gate_table [file join $directory segment$segment.txt]]
+    set gate_values [settled_gate $table]
     set gate_high [tcl::mathfunc::max {*}$gate_values]
     set gate_low [tcl::mathfunc::min {*}$gate_values]
     if {$gate_high > 2.0 || $gate_low < -1.0} {
         error "converter: GATE of segment $segment spans $gate_low to $gate_high V, so the run diverged"
     }
     set gate_level [expr {($gate_high + $gate_low) / 2.0}]
-    set segment_pairs [conversions::pairs $table -gate gate -gate_level $gate_level -clock clkout -logic_level $half -positive inp_source -negative inn_source -after $from]
-    if {[llength $segment_pairs] < $count} {
-        error "converter: segment $segment gave [llength $segment_pairs] conversions, not $count"
+    set pairs [conversions::pairs $table -gate gate -gate_level $gate_level -clock clkout -logic_level $half -positive inp_source -negative inn_source -bits {d3 d2 d1 d0} -after $from]
+    if {[llength $pairs] < $count} {
+        error "converter: segment $segment gave [llength $pairs] conversions, not $count"
     }
-    lappend pairs {*}[lrange $segment_pairs 0 [expr {$count - 1}]]
+    lappend segment_pairs [lrange $pairs 0 [expr {$count - 1}]]
+}
+
+set compared 0
+set mismatches 0
+foreach segment [range 1 [expr {$segments - 1}]] {
+    lassign [conversions::overlap [lindex $segment_pairs [expr {$segment - 1}]] [lindex $segment_pairs $segment] [expr {$ramp_step / 4}] 3] count differing
+    incr compared $count
+    incr mismatches $differing
+}
+set pairs [conversions::join_segments $segment_pairs $splits]
+if {[lindex $pairs 0 1] != 0 || [lindex $pairs end 1] != 15} {
+    error "converter: the ramp reads codes [lindex $pairs 0 1] to [lindex $pairs end 1], not 0 to 15"
 }
 set result [linearity::figures $pairs]
 
@@ -207,8 +271,14 @@ puts "inl_lsb = [format %.4f [dict get $result inl_lsb]]"
 puts "dnl_lsb = [format %.4f [dict get $result dnl_lsb]]"
 puts "step_lsb = [format %.4f [dict get $result step_lsb]]"
 puts "lsb_mv = [format %.3f [expr {1000 * [dict get $result lsb]}]]"
-puts "power_mw = [format %.3f [expr {[tcl::mathop::+ {*}$powers] / $segments}]]"
+puts "conversions = [llength $pairs]"
+puts "power_mw = [format %.3f [conversions::weighted_mean $powers $durations]]"
+puts "overlap_conversions = $compared"
+puts "overlap_mismatches = $mismatches"
 puts "calibration_ns = [format %.2f [expr {1e9 * ([figure $figures done_time] - $start_time)}]]"
+puts "gate_mid_v = [format %.4f $gate_mid]"
+puts "gate_drift_mv = [format %.3f [expr {1000 * $gate_drift}]]"
+puts "gate_settle_mv = [format %.3f [expr {1000 * $gate_settle}]]"
 foreach k [range 1 15] {
     puts "trim_code_$k = [lindex $codes [expr {$k - 1}]]"
     puts "transition_${k}_mv = [format %.2f [expr {1000 * [lindex [dict get $result transitions] [expr {$k - 1}]]}]]"
@@ -217,4 +287,6 @@ foreach k [range 1 15] {
 foreach k [range 1 14] {
     puts "dnl_${k}_lsb = [format %.4f [lindex [dict get $result dnl] [expr {$k - 1}]]]"
 }
+puts "calibration_cpu_s = [format %.1f [lindex $run_seconds 0]]"
+puts "segment_cpu_s = [format %.1f [tcl::mathfunc::max {*}[lrange $run_seconds 1 end]]]"
 puts "cpu_s = [bench::cpu_seconds]"

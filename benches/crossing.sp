@@ -1,135 +1,262 @@
-* crossing time and slope of the sampling edge against a DC input
+crossing time and slope of the sampling edge against a DC input
+.include $ROOT/spice/comparator_bank.spice
+
+.include $ROOT/spice/flash_core.spice
 
 * SUPPLIES AND REFERENCES
-VDD vdd 0 {vdd}
-VDDBUF vddbuf 0 {vdd}
-VDDCLK vddclk 0 {vddclk}
-VGB vgb 0 1.5
-VGBBUF vgbbuf 0 1.5
-VRB vrb 0 -0.15
+vdd vdd 0 {vdd}
+vddclk vddclk 0 {vddclk}
+vgb vgb_source 0 1.5
+vrt vrt_source 0 0.25
+vrb vrb_source 0 -0.15
+rgb vgb_source vgb 10
+rrt vrt_source vrt 10
+rrb vrb_source vrb 10
+vtrim trim_source 0 {vdd}
+vcal cal_source 0 0
+rcal cal_source cal 1k
 
 * CLOCK
-VCKP ckpsource 0 sin(0.6 0.3 500e6 0 0 0)
-VCKN cknsource 0 sin(0.6 -0.3 500e6 0 0 0)
-RCKP ckpsource ckp 50
-RCKN cknsource ckn 50
+vckp ckp_source 0 sin(0.6 0.5 500meg 0 0 0)
+vckn ckn_source 0 sin(0.6 -0.5 500meg 0 0 0)
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
 
-* DEVICES UNDER TEST
-xbias vdd 0 vgb 0 nbias pbias calh calhb bias
-xclock vddclk vddbuf 0 ckp ckn vgbbuf vrb nbias gate gated strobe clkout clock_buffer
-VINP inpsource 0 0.05
-VINN innsource 0 0.05
-RINP inpsource inp 50
-RINN innsource inn 50
-xsampler inp inn gate gated holdp holdn 0 sampler
-xhold vdd 0 holdp holdn pbias outp outn hold_buffer
+* INPUT
+* Both sides sit at the common mode. The other range ends enter through the switch replicas below.
+vinp inp_source 0 0.05
+vinn inn_source 0 0.05
+rinp inp_source inp 50
+rinn inn_source inn 50
 
-* LOADS
-* comparator bank stand-in, fifteen clock inputs of 12 fF and the input pairs, until the comparator cell exists
-xstrobeload strobe 0 cparasitic C=180f
-xbankp outp 0 cparasitic C=75f
-xbankn outn 0 cparasitic C=75f
-xlogicr clkout clkoutload 0 rppd w=2u l=7.7u m=1 b=0
-xlogicc clkoutload 0 cparasitic C=5f
+* CORE
+* Every comparator holds code 32, the middle of the trim range.
+xcore vdd vddclk 0 vgb vrt vrb inp inn ckp ckn cal
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
++ trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29
++ trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44
++ trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
++ trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74
++ trim75 trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ clkout flash_core
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 0 1k
+rtrim5 trim5 trim_source 1k
+rtrim6 trim6 0 1k
+rtrim7 trim7 0 1k
+rtrim8 trim8 0 1k
+rtrim9 trim9 0 1k
+rtrim10 trim10 0 1k
+rtrim11 trim11 trim_source 1k
+rtrim12 trim12 0 1k
+rtrim13 trim13 0 1k
+rtrim14 trim14 0 1k
+rtrim15 trim15 0 1k
+rtrim16 trim16 0 1k
+rtrim17 trim17 trim_source 1k
+rtrim18 trim18 0 1k
+rtrim19 trim19 0 1k
+rtrim20 trim20 0 1k
+rtrim21 trim21 0 1k
+rtrim22 trim22 0 1k
+rtrim23 trim23 trim_source 1k
+rtrim24 trim24 0 1k
+rtrim25 trim25 0 1k
+rtrim26 trim26 0 1k
+rtrim27 trim27 0 1k
+rtrim28 trim28 0 1k
+rtrim29 trim29 trim_source 1k
+rtrim30 trim30 0 1k
+rtrim31 trim31 0 1k
+rtrim32 trim32 0 1k
+rtrim33 trim33 0 1k
+rtrim34 trim34 0 1k
+rtrim35 trim35 trim_source 1k
+rtrim36 trim36 0 1k
+rtrim37 trim37 0 1k
+rtrim38 trim38 0 1k
+rtrim39 trim39 0 1k
+rtrim40 trim40 0 1k
+rtrim41 trim41 trim_source 1k
+rtrim42 trim42 0 1k
+rtrim43 trim43 0 1k
+rtrim44 trim44 0 1k
+rtrim45 trim45 0 1k
+rtrim46 trim46 0 1k
+rtrim47 trim47 trim_source 1k
+rtrim48 trim48 0 1k
+rtrim49 trim49 0 1k
+rtrim50 trim50 0 1k
+rtrim51 trim51 0 1k
+rtrim52 trim52 0 1k
+rtrim53 trim53 trim_source 1k
+rtrim54 trim54 0 1k
+rtrim55 trim55 0 1k
+rtrim56 trim56 0 1k
+rtrim57 trim57 0 1k
+rtrim58 trim58 0 1k
+rtrim59 trim59 trim_source 1k
+rtrim60 trim60 0 1k
+rtrim61 trim61 0 1k
+rtrim62 trim62 0 1k
+rtrim63 trim63 0 1k
+rtrim64 trim64 0 1k
+rtrim65 trim65 trim_source 1k
+rtrim66 trim66 0 1k
+rtrim67 trim67 0 1k
+rtrim68 trim68 0 1k
+rtrim69 trim69 0 1k
+rtrim70 trim70 0 1k
+rtrim71 trim71 trim_source 1k
+rtrim72 trim72 0 1k
+rtrim73 trim73 0 1k
+rtrim74 trim74 0 1k
+rtrim75 trim75 0 1k
+rtrim76 trim76 0 1k
+rtrim77 trim77 trim_source 1k
+rtrim78 trim78 0 1k
+rtrim79 trim79 0 1k
+rtrim80 trim80 0 1k
+rtrim81 trim81 0 1k
+rtrim82 trim82 0 1k
+rtrim83 trim83 trim_source 1k
+rtrim84 trim84 0 1k
+rtrim85 trim85 0 1k
+rtrim86 trim86 0 1k
+rtrim87 trim87 0 1k
+rtrim88 trim88 0 1k
+rtrim89 trim89 trim_source 1k
+
+* LOGIC LOADS
+xload_therm1 therm1 0 cparasitic c=5f
+xload_therm2 therm2 0 cparasitic c=5f
+xload_therm3 therm3 0 cparasitic c=5f
+xload_therm4 therm4 0 cparasitic c=5f
+xload_therm5 therm5 0 cparasitic c=5f
+xload_therm6 therm6 0 cparasitic c=5f
+xload_therm7 therm7 0 cparasitic c=5f
+xload_therm8 therm8 0 cparasitic c=5f
+xload_therm9 therm9 0 cparasitic c=5f
+xload_therm10 therm10 0 cparasitic c=5f
+xload_therm11 therm11 0 cparasitic c=5f
+xload_therm12 therm12 0 cparasitic c=5f
+xload_therm13 therm13 0 cparasitic c=5f
+xload_therm14 therm14 0 cparasitic c=5f
+xload_therm15 therm15 0 cparasitic c=5f
+xload_clkout clkout 0 cparasitic c=5f
 
 * THRESHOLD REPLICAS
-* One micron of the switch with its source at each input level and 0.1 V across it. A DC sweep of the
-* gate finds where it carries 100 nA times W/L, and the sampling edge crosses that level.
-VSWEEP sweepgate 0 0
-VLOW sourcelow 0 -0.15
-VMID sourcemid 0 0.05
-VHIGH sourcehigh 0 0.25
-VDLOW drainlowsupply sourcelow 0.1
-VDMID drainmidsupply sourcemid 0.1
-VDHIGH drainhighsupply sourcehigh 0.1
-VAMLOW drainlowsupply drainlow 0
-VAMMID drainmidsupply drainmid 0
-VAMHIGH drainhighsupply drainhigh 0
-xreplow drainlow sweepgate sourcelow 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xrepmid drainmid sweepgate sourcemid 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xrephigh drainhigh sweepgate sourcehigh 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* The switch itself with its source at each input level and 0.1 V across it. A DC sweep of the gate finds
+* where it carries 100 nA times W/L, and the sampling edge crosses that level at the sampling instant.
+vsweep sweep_gate 0 0
+vlow source_low 0 -0.15
+vmid source_mid 0 0.05
+vhigh source_high 0 0.25
+vdlow drain_low_supply source_low 0.1
+vdmid drain_mid_supply source_mid 0.1
+vdhigh drain_high_supply source_high 0.1
+vamlow drain_low_supply drain_low 0
+vammid drain_mid_supply drain_mid 0
+vamhigh drain_high_supply drain_high 0
+xreplow drain_low sweep_gate source_low 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xrepmid drain_mid sweep_gate source_mid 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xrephigh drain_high sweep_gate source_high 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 
-.param icross=0.77e-6
+.param icross={100n*20/0.13}
 .csparam icross={icross}
+.csparam half={vdd/2}
 .csparam vdd={vdd}
 .csparam vddclk={vddclk}
 
 .control
 * SWITCH THRESHOLDS
-dc VSWEEP -0.3 1.2 1m
-meas dc gatelow when i(VAMLOW)=icross rise=1
-meas dc gatemid when i(VAMMID)=icross rise=1
-meas dc gatehigh when i(VAMHIGH)=icross rise=1
+dc vsweep 0 1 2m
+rusage time
+meas dc gatelow when i(vamlow)=icross rise=1
+meas dc gatemid when i(vammid)=icross rise=1
+meas dc gatehigh when i(vamhigh)=icross rise=1
 set levellow = "$&gatelow"
 set levelmid = "$&gatemid"
 set levelhigh = "$&gatehigh"
-rusage time
 
 * ngspice adds analysis time up until a reset, and the printed totals are summed afterwards
 reset
-
-save gate cknsource strobe clkout i(VDDCLK) i(VDDBUF) i(VGBBUF)
-tran 2p 20n 0 10p
+save xcore.gate ckn_source xcore.strobe i(vddclk) i(v.xcore.vclock_vdd) i(v.xcore.vclock_vgb)
+tran 5p 40n 0 5p
 rusage time
 
 * CROSSINGS
-meas tran tlow when v(gate)=$levellow fall=last from=15.5n to=17.5n
-meas tran tmid when v(gate)=$levelmid fall=last from=15.5n to=17.5n
-meas tran thigh when v(gate)=$levelhigh fall=last from=15.5n to=17.5n
-meas tran tclock when v(cknsource)=0.6 rise=1 from=16.5n
-let gateslope = deriv(v(gate))
-meas tran slopelow find gateslope at=tlow
-meas tran slopemid find gateslope at=tmid
-meas tran slopehigh find gateslope at=thigh
-let crossing_low = (tlow - tmid) * 1e12
+* The twentieth falling edge, about 39 ns, is taken, because at 23 ns the gate mean still sat 18 mV
+* below its settled level.
+meas tran thigh when v(xcore.gate)=$levelhigh fall=1 from=38.5n to=39.5n
+meas tran tmid when v(xcore.gate)=$levelmid fall=1 from=38.5n to=39.5n
+meas tran tlow when v(xcore.gate)=$levellow fall=1 from=38.5n to=39.5n
+meas tran tclock when v(ckn_source)=0.6 rise=1 from=38.5n
 let crossing_mid = (tmid - tclock) * 1e12
+let crossing_low = (tlow - tmid) * 1e12
 let crossing_high = (thigh - tmid) * 1e12
-let slope_low = -slopelow * 1e-9
-let slope_mid = -slopemid * 1e-9
-let slope_high = -slopehigh * 1e-9
-let slope_min = min(vecmin(slope_low), min(vecmin(slope_mid), vecmin(slope_high)))
-* specification formula for the slow-edge term, 0.2 V per side at 240 MHz
-let edge_sfdr = 20 * log10(8 * (slope_min * 1e9)^2 / (3 * 0.2^2 * (2 * pi * 240e6)^2))
+let window = (tlow - thigh) * 1e12
 
-* STROBE AND CLKOUT
-meas tran tstrobe when v(strobe)='vdd/2' rise=1 from=tmid
-meas tran tclkout when v(clkout)='vdd/2' rise=1 from=tstrobe
-let strobe_delay = (tstrobe - tmid) * 1e12
-let clkout_delay = (tclkout - tmid) * 1e12
+* SLOPE
+let gateslope = deriv(v(xcore.gate))
+meas tran slopelow find gateslope at=tlow
+meas tran slopehigh find gateslope at=thigh
+meas tran slopeleast max gateslope from=thigh to=tlow
+let slope_low = -slopelow * 1e-9
+let slope_high = -slopehigh * 1e-9
+let slope_min = -slopeleast * 1e-9
+if slope_low < slope_min
+  let slope_min = slope_low
+end
+if slope_high < slope_min
+  let slope_min = slope_high
+end
+* specification formula for the slow-edge term, 0.2 V per side at 240 MHz, body factor 1.15
+let edge_sfdr = 20 * log10(8 * (slope_min * 1e9 / 1.15)^2 / (3 * 0.2^2 * (2 * pi * 240e6)^2))
+
+* STROBE
+* The latest instant is the bottom of the range and the earliest the top, so both delays are judged.
+meas tran tstrobe when v(xcore.strobe)=half rise=1 from=thigh
+let strobe_after_latest = (tstrobe - tlow) * 1e12
+let strobe_after_earliest = (tstrobe - thigh) * 1e12
 
 * GATE LEVELS
-meas tran gatemax max v(gate) from=16n to=20n
-meas tran gatemin min v(gate) from=16n to=20n
+meas tran gatemax max v(xcore.gate) from=38n to=40n
+meas tran gatemin min v(xcore.gate) from=38n to=40n
+meas tran gatemean avg v(xcore.gate) from=38n to=40n
 let gate_swing = gatemax - gatemin
+let low_margin = $levellow - gatemin
+let high_margin = gatemax - $levelhigh
 
 * POWER OF THE CLOCK BUFFER
-meas tran iclock avg i(VDDCLK) from=16n to=20n
-meas tran ibuffer avg i(VDDBUF) from=16n to=20n
-meas tran ibias avg i(VGBBUF) from=16n to=20n
-let vddclk_ma = -iclock * 1e3
-let vdd_ma = -ibuffer * 1e3
-let vgb_ma = -ibias * 1e3
-let power = -(iclock * vddclk + ibuffer * vdd + ibias * 1.5) * 1e3
+meas tran iclock avg i(vddclk) from=38n to=40n
+meas tran ivdd avg i(v.xcore.vclock_vdd) from=38n to=40n
+meas tran ivgb avg i(v.xcore.vclock_vgb) from=38n to=40n
+let power = (-iclock * vddclk + ivdd * vdd + ivgb * 1.5) * 1e3
 
-echo "crossing_low_ps = $&crossing_low"
 echo "crossing_mid_ps = $&crossing_mid"
+echo "crossing_low_ps = $&crossing_low"
 echo "crossing_high_ps = $&crossing_high"
+echo "window_ps = $&window"
 echo "slope_low_v_per_ns = $&slope_low"
-echo "slope_mid_v_per_ns = $&slope_mid"
 echo "slope_high_v_per_ns = $&slope_high"
 echo "slope_min_v_per_ns = $&slope_min"
 echo "edge_sfdr_db = $&edge_sfdr"
-echo "strobe_delay_ps = $&strobe_delay"
-echo "clkout_delay_ps = $&clkout_delay"
+echo "strobe_delay_ps = $&strobe_after_latest"
+echo "strobe_delay_ps = $&strobe_after_earliest"
 echo "gate_high_v = $&gatemax"
 echo "gate_low_v = $&gatemin"
+echo "gate_mid_v = $&gatemean"
+echo "gate_swing_v = $&gate_swing"
 echo "level_low_v = $levellow"
 echo "level_mid_v = $levelmid"
 echo "level_high_v = $levelhigh"
-echo "gate_swing_v = $&gate_swing"
-echo "vddclk_ma = $&vddclk_ma"
-echo "vdd_ma = $&vdd_ma"
-echo "vgb_ma = $&vgb_ma"
+echo "low_margin_v = $&low_margin"
+echo "high_margin_v = $&high_margin"
 echo "power_mw = $&power"
 
 .endc

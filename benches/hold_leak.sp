@@ -1,88 +1,93 @@
 * held value of a sample at the bottom of the range while the input rises
+.include $ROOT/benches/core_feed.spice
 
-* SUPPLIES AND REFERENCES
-VDD vdd 0 {vdd}
-VDDCLK vddclk 0 {vddclk}
-VGB vgb 0 1.5
-VRB vrb 0 -0.15
+vddclk vddclk 0 {vddclk}
 
 * CLOCK
-VCKP ckpsource 0 sin(0.6 0.3 500e6 0 0 0)
-VCKN cknsource 0 sin(0.6 -0.3 500e6 0 0 0)
-RCKP ckpsource ckp 50
-RCKN cknsource ckn 50
+vckp ckp_source 0 sin(0.6 0.5 500meg 0 0 0)
+vckn ckn_source 0 sin(0.6 -0.5 500meg 0 0 0)
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
 
 * INPUT
-* A 240 MHz full-scale tone whose trough falls at 17.00 ns, just before the sampling instant that follows.
-VINP inpsource 0 sin(0.05 0.2 240e6 0 0 -118.8)
-VINN innsource 0 sin(0.05 -0.2 240e6 0 0 -118.8)
-RINP inpsource inp 50
-RINN innsource inn 50
-
-* DEVICES UNDER TEST
-xbias vdd 0 vgb 0 nbias pbias calh calhb bias
-xclock vddclk vdd 0 ckp ckn vgb vrb nbias gate gated strobe clkout clock_buffer
-xsampler inp inn gate gated holdp holdn 0 sampler
-xhold vdd 0 holdp holdn pbias outp outn hold_buffer
-
-* LOADS
-* comparator bank stand-in, fifteen clock inputs of 12 fF and the input pairs, until the comparator cell exists
-xstrobeload strobe 0 cparasitic C=180f
-xbankp outp 0 cparasitic C=75f
-xbankn outn 0 cparasitic C=75f
-xlogicr clkout clkoutload 0 rppd w=2u l=7.7u m=1 b=0
-xlogicc clkoutload 0 cparasitic C=5f
+* Flat at the ends of the range first. The tone run then puts a 240 MHz full-scale trough at the
+* sampling instant, so both runs hold the same value with the same pedestal.
+vinp inp_source 0 sin(-0.15 0 240meg 0 0 0)
+vinn inn_source 0 sin(0.25 0 240meg 0 0 0)
+rinp inp_source inp 50
+rinn inn_source inn 50
 
 * THRESHOLD REPLICA
-* One micron of the switch with its source at -0.15 V. A DC sweep finds where it carries 100 nA times W/L.
-VSWEEP sweepgate 0 0
-VLOW sourcelow 0 -0.15
-VDLOW drainlowsupply sourcelow 0.1
-VAMLOW drainlowsupply drainlow 0
-xreplow drainlow sweepgate sourcelow 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* One micron of the switch with its source at -0.15 V and 0.1 V across it. A DC sweep of the gate
+* finds where it carries 100 nA times W/L, and the sampling edge crosses that level.
+vsweep sweep_gate 0 0
+vsource_low source_low 0 -0.15
+vdrain_low drain_low_supply source_low 0.1
+vmeter_low drain_low_supply drain_low 0
+xreplica_low drain_low sweep_gate source_low 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 .param icross=0.77e-6
 .csparam icross={icross}
-.csparam vdd={vdd}
+.csparam half={vdd/2}
 
 .control
-dc VSWEEP -0.3 1.2 1m
-meas dc gatelow when i(VAMLOW)=icross rise=1
-set levellow = "$&gatelow"
+* SWITCH THRESHOLD
+* A coarse sweep, then a fine one around its answer, since each point solves the whole core
+dc vsweep -0.3 1.2 20m
+meas dc coarse_low when i(vmeter_low)=icross rise=1
+let bound = coarse_low - 0.025
+set low_from = "$&bound"
+let bound = coarse_low + 0.025
+set low_to = "$&bound"
+dc vsweep $low_from $low_to 0.5m
+meas dc gate_low when i(vmeter_low)=icross rise=1
+set level_low = "$&gate_low"
 rusage time
 
 * ngspice adds analysis time up until a reset, and the printed totals are summed afterwards
 reset
 
-* TONE
-save gate strobe holdp
-tran 2p 18.2n 0 10p
+* FLAT INPUT
+* The fourth cycle leaves the operating point three cycles to settle.
+save xcore.gate xcore.strobe xcore.holdp
+tran 2p 10n 0 10p
 rusage time
-meas tran tsample when v(gate)=$levellow fall=1 from=16.9n to=17.5n
-meas tran tstrobe when v(strobe)='vdd/2' rise=1 from=tsample
-meas tran heldsample find v(holdp) at=tsample
-meas tran heldstrobe find v(holdp) at=tstrobe
-let droop = (heldstrobe - heldsample) * 1e3
-let interval = (tstrobe - tsample) * 1e12
-set droopmv = "$&droop"
-set heldtone = "$&heldstrobe"
-set intervalps = "$&interval"
-set strobetime = "$&tstrobe"
+meas tran sample_time when v(xcore.gate)=$level_low fall=4
+meas tran strobe_time when v(xcore.strobe)=$&half rise=1 from=$&sample_time
+meas tran flat_sample find v(xcore.holdp) at=sample_time
+meas tran flat_strobe find v(xcore.holdp) at=strobe_time
+let interval = (strobe_time - sample_time) * 1e12
+let flat_droop = (flat_strobe - flat_sample) * 1e3
+set sample_at = "$&sample_time"
+set strobe_at = "$&strobe_time"
+let tone_phase = -90 - 360 * 240e6 * sample_time
+set phase_positive = "$&tone_phase"
+let tone_phase = tone_phase + 180
+set phase_negative = "$&tone_phase"
+set interval_ps = "$&interval"
+set flat_droop_mv = "$&flat_droop"
+set flat_held = "$&flat_strobe"
+set flat_start = "$&flat_sample"
 
-* FLAT INPUT AT THE TROUGH
-* The same sample with the input held flat carries the same pedestal, so the difference is the leakage.
+* TONE WITH ITS TROUGH AT THE INSTANT
 reset
-save holdp
-alter @VINP[sin] = [ -0.15 0 240e6 0 0 0 ]
-alter @VINN[sin] = [ 0.25 0 240e6 0 0 0 ]
-tran 2p 18.2n 0 10p
+save xcore.holdp
+alter @vinp[sin] = [ 0.05 0.2 240e6 0 0 $phase_positive ]
+alter @vinn[sin] = [ 0.05 0.2 240e6 0 0 $phase_negative ]
+tran 2p 10n 0 10p
 rusage time
-meas tran heldflat find v(holdp) at=$strobetime
-let leak = ($heldtone - heldflat) * 1e3
+meas tran tone_sample find v(xcore.holdp) at=$sample_at
+meas tran tone_strobe find v(xcore.holdp) at=$strobe_at
+let droop = (tone_strobe - tone_sample) * 1e3
+let leak = (tone_strobe - $flat_held) * 1e3
+let start_difference = (tone_sample - $flat_start) * 1e3
 
-echo "hold_droop_mv = $droopmv"
 echo "hold_leak_mv = $&leak"
-echo "sample_to_strobe_ps = $intervalps"
-
+echo "hold_droop_mv = $&droop"
+echo "flat_droop_mv = $flat_droop_mv"
+echo "sample_difference_mv = $&start_difference"
+echo "sample_to_strobe_ps = $interval_ps"
+echo "sample_time_ns = $sample_at"
+echo "gate_low_v = $level_low"
 .endc
 .end

@@ -32,9 +32,12 @@ proc core {channel trim_drive cal_drive} {
     puts $channel [bench::options]
     puts $channel ".include $netlist"
     puts $channel "vdd vdd 0 $vdd"
-    puts $channel "vgb vgb 0 1.5"
-    puts $channel "vrt vrt 0 0.25"
-    puts $channel "vrb vrb 0 -0.15"
+    puts $channel "vgb vgb_source 0 1.5"
+    puts $channel "vrt vrt_source 0 0.25"
+    puts $channel "vrb vrb_source 0 -0.15"
+    puts $channel "rgb vgb_source vgb 10"
+    puts $channel "rrt vrt_source vrt 10"
+    puts $channel "rrb vrb_source vrb 10"
     puts $channel "xbias vdd 0 vgb cal nbias pbias calh calhb bias"
     puts $channel "xladder vdd 0 vrt vrb pbias [join [lmap k [range 1 $levels] {string cat ref$k}]] ladder"
     foreach k [range 1 $levels] {
@@ -44,6 +47,8 @@ proc core {channel trim_drive cal_drive} {
         puts $channel "vsearch_positive$k inp$k ref$k dc 0"
         puts $channel "vsearch_negative$k inn$k ref[expr {16 - $k}] dc 0"
     }
+    # An ideal 50 ps STROBE stands in for the clock buffer here, because with the real one the bench
+    # costs about 40 CPU minutes a sample and corner instead of about 16.
     puts $channel "vstrobe strobe_source 0 pulse(0 $vdd 1n 50p 50p 950p 2n)"
     puts $channel "rstrobe strobe_source strobe 50"
     puts $channel "vclock clock_source 0 pulse($vdd 0 1n 50p 50p 950p 2n)"

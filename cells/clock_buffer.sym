@@ -32,11 +32,8 @@ L 7 -140 30 -120 30 {}
 B 5 -142.5 27.5 -137.5 32.5 {name=VGB dir=in}
 T {VGB} -115 24 0 0 0.2 0.2 {}
 L 7 -140 50 -120 50 {}
-B 5 -142.5 47.5 -137.5 52.5 {name=VRB dir=in}
-T {VRB} -115 44 0 0 0.2 0.2 {}
-L 7 -140 70 -120 70 {}
-B 5 -142.5 67.5 -137.5 72.5 {name=NBIAS dir=in}
-T {NBIAS} -115 64 0 0 0.2 0.2 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=NBIAS dir=in}
+T {NBIAS} -115 44 0 0 0.2 0.2 {}
 L 7 120 -70 140 -70 {}
 B 5 137.5 -72.5 142.5 -67.5 {name=GATE dir=out}
 T {GATE} 115 -76 0 1 0.2 0.2 {}

@@ -36,13 +36,16 @@ fix, and the bench whose figure shows it.
    * - Switch conducts a twentieth of its on conductance in hold at ff_hot near the bottom of the
        range, giving HD3 near -38 dBc
      - blocking
-     - Gate low level set by a weak-inversion replica NMOS whose source sits at VRB, fed from VGB
-     - ``hold_leak`` (held node change before STROBE at ff_hot)
+     - First fixed by a weak-inversion replica on VRB that set the gate low level. Since the
+       second round the gate mid level is set and the low level is checked, with a droop limit
+       of 1 mV before STROBE met by the hold capacitance
+     - ``hold_leak`` (held node change before STROBE at every corner and at 105 C with 1.08 V)
    * - SFDR budget took the peak slope of the gate edge and a power sum of terms that add as
        phasors
      - major
-     - Slope of at least 3.3 V/ns over the whole crossing window, three other terms at -52 dBc
-     - ``crossing`` (crossing time and least slope), ``sampler`` (242 MHz); the run near 60 MHz is not made yet
+     - Slope of at least 3.3 V/ns over the whole crossing window, three other terms at -52 dBc,
+       revised in the second round to 3.8 V/ns and five terms at -57 dBc
+     - ``crossing`` (crossing time and least slope), ``sampler`` (242 and 55 MHz)
    * - STROBE fires before the bus settles at the early end, or after the switch reopens at the
        late end
      - major
@@ -72,3 +75,84 @@ fix, and the bench whose figure shows it.
      - Not built yet. The model must sample each side at its own crossing time and apply each
        comparator's common-mode sensitivity, taken from block simulations at the same corner
      - listed in ``signoff/pending`` under the model
+
+Second round
+------------
+
+The first transistor cut was read as a design review, with short decks outside CI on one thread
+each, and the revised design was read once more by arithmetic. Cases 12, 18, 19 and 21
+belong to the comparator, its trim and the engine, which are not reworked yet; each stands in
+``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Gate window near the top of a 0.76 Vpp swing at ff_hot, the sampling instant moving 271 ps
+       across the range and SFDR near 35 dB
+     - blocking
+     - Gate mid level from a replica switch at the input common mode, so the window sits in the
+       straight middle of the edge, bench sine of 0.5 V a side, at least 3.8 V/ns over the window
+     - ``crossing`` (least slope at each end of the window), ``sampler`` at every corner
+   * - Top of the range never tracked at ss, 105 C, 1.08 V with resistors at their best case
+     - blocking
+     - The centred window of the case above, and the crossed corners run outside CI
+     - crossed-corner runs in ``doc/crossed_corners.rst``
+   * - A 1.0 Vpp gate swing needs more than the CML can give on 1.08 V, so the servo runs out of
+       tail current and the swing follows the rail
+     - blocking
+     - About 0.8 Vpp at the gate, servoed, with tail and pair saturated at 1.08 V
+     - ``servo`` (swing at 1.08 and 1.18 V at ss_cold, both loops' phase margins)
+   * - Trimmed offset truncated by the search, coarse and uneven steps, one code of error at the
+       31/32 carry
+     - blocking
+     - Not built yet: comparator with 8 mV untrimmed sigma, 1.3 mV steps from an input-device
+       replica, rounding by a CAL-only unit
+     - ``trim``, listed in ``signoff/pending``
+   * - CI past an hour, one converter corner about 60 CPU minutes
+     - blocking
+     - Calibration once a corner with its codes restored in ramp segments that run side by side,
+       tolerance loosened only after a recorded comparison, CPU table per bench and corner
+     - ``doc/cpu.rst``, ``doc/tolerance.rst``
+   * - STROBE trigger replica returns clock-rate current into VRB
+     - major
+     - The trigger replica sits on a level of its own, and every bench feeds VRT, VRB and VGB
+       through 10 ohm
+     - every bench through ``flash_core``
+   * - Gate level settles with a 350 ns time constant at power-up
+     - major
+     - Faster gate-level loop, calibration only after the level has settled
+     - ``startup`` (settling time to 1 mV at every corner)
+   * - Aperture bench divides by the input slope at the wrong instant and probes no range end
+     - major
+     - Phases at -0.15, +0.05 and +0.25 V, each phase's sensitivity from a run with the input
+       delayed by 2 ps
+     - ``aperture``, and the planted fault on the gate-level replica
+   * - Hold droop once the window is centred at ff_hot
+     - major
+     - Droop limit of 1 mV before STROBE at ff_hot and at 105 C with 1.08 V, met by the hold
+       capacitance
+     - ``hold_leak`` at every corner, crossed-corner run at 105 C with 1.08 V
+   * - A half-unit rounding source shifts a quarter step the wrong way
+     - major
+     - Not built yet: one full unit on the output that a cleared bit steers to, during CAL
+     - listed in ``signoff/pending``
+   * - Engine restarts while CAL_START is held, passes unknowns and ends silently at a rail
+     - major
+     - Not built yet: start on a rising edge, reset at time zero, no unknown output, FAULT word
+     - listed in ``signoff/pending``
+   * - Benches with stand-in loads and ideal references, decision timed at one comparator
+     - major
+     - Every front-end bench and ``decision`` run the whole core through ``flash_core`` with its
+       wire loads and the real STROBE. Decision at comparators 1, 8 and 15 and codes 0, 32 and 63
+       is not built yet
+     - ``sampler``, ``aperture``, ``crossing``, ``hold_leak``, ``headroom``, ``decision``
+   * - A decision still regenerating when the switch reopens
+     - major
+     - Not built yet: the 12.5 mV decision within 400 ps of STROBE, a bench that moves the bus
+       full scale after 850 ps
+     - listed in ``signoff/pending``

@@ -9,6 +9,8 @@ module calibration #(
   input  logic                          clock,
   input  logic                          reset_n,
   input  logic                          start,
+  input  logic                          restore,
+  input  logic [COMPARATORS*BITS-1:0]   stored,
   input  logic [COMPARATORS-1:0]        decision,
   output logic                          cal,
   output logic                          done,
@@ -58,6 +60,11 @@ module calibration #(
             code[k]  <= BITS'(1) << (BITS - 1);
             votes[k] <= '0;
           end
+        // Stored codes load only while DONE is low, so a later calibration is never overwritten.
+        end else if (restore && !done) begin
+          done <= 1'b1;
+          for (int k = 0; k < COMPARATORS; k++)
+            code[k] <= stored[k*BITS +: BITS];
         end
 
         SEARCH: begin

@@ -11,11 +11,21 @@ module cosim (
   logic        done;
   logic [89:0] trim;
   logic [3:0]  code;
+  logic        restore;
+  logic [89:0] stored;
+
+  // Stored trim codes stand in for the product's non-volatile store, given as +trim=HEX.
+  initial begin
+    stored  = '0;
+    restore = $value$plusargs("trim=%h", stored);
+  end
 
   calibration engine (
     .clock    (inputs[17]),
     .reset_n  (inputs[16]),
     .start    (inputs[15]),
+    .restore  (restore),
+    .stored   (stored),
     .decision (inputs[14:0]),
     .cal      (cal),
     .done     (done),
