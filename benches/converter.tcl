@@ -7,10 +7,7 @@ source [file join $root scripts cpu.tcl]
 set directory [bench::environment DIR]
 set vdd [bench::environment VDD]
 set vddclk [bench::environment VDDCLK]
-set engine [file join $root build cosim.vvp]
-if {![file readable $engine]} {
-    error "converter: no compiled logic at $engine; run make first"
-}
+set engine [bench::logic_image $root $directory]
 set half [expr {$vdd / 2}]
 
 # SCHEDULE

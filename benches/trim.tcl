@@ -5,10 +5,7 @@ set directory [bench::environment DIR]
 set vdd [bench::environment VDD]
 set header [bench::environment HEADER]
 set netlist [bench::environment NETLIST]
-set engine [file join $root build cosim.vvp]
-if {![file readable $engine]} {
-    error "trim: no compiled logic at $engine; run make first"
-}
+set engine [bench::logic_image $root $directory]
 set levels 15
 set half [expr {$vdd / 2}]
 

@@ -26,6 +26,17 @@ proc bench::prepare {directory} {
     close $channel
 }
 
+# ngspice folds the deck to lower case, the paths in sim_args too, so the compiled logic is copied
+# into the run folder and named there without a path.
+proc bench::logic_image {root directory} {
+    set image [file join $root build cosim.vvp]
+    if {![file readable $image]} {
+        error "bench: no compiled logic at $image; run make first"
+    }
+    file copy -force $image [file join $directory cosim.vvp]
+    return cosim.vvp
+}
+
 # A 1e12 ohm shunt on every node cleared a "timestep too small" on a bias node in the trim search.
 proc bench::options {} {
     return ".options rshunt=1e12"

@@ -10,4 +10,21 @@ test figures-garbled {a value that is no number is not a figure} -body {
     bench::figures "power_mw = 9.6.1\ncodes = nan"
 } -result {}
 
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench_[pid]]
+file mkdir [file join $scratch Root build] [file join $scratch Run]
+
+test logic-copied {the compiled logic is copied into the run folder and named without a path} -body {
+    set channel [open [file join $scratch Root build cosim.vvp] w]
+    puts $channel image
+    close $channel
+    list [bench::logic_image [file join $scratch Root] [file join $scratch Run]] \
+        [file exists [file join $scratch Run cosim.vvp]]
+} -result {cosim.vvp 1}
+
+test logic-missing {a project without compiled logic fails} -body {
+    bench::logic_image [file join $scratch None] [file join $scratch Run]
+} -returnCodes error -match glob -result {*no compiled logic*}
+
+file delete -force $scratch
+
 cleanupTests
