@@ -28,14 +28,15 @@ save xcore.strobe therm1 xcore.xbank.outb1
 
 * TRIP POINT
 * A constant input is searched first, so the overdrive is taken from the comparator's own trip point.
-* Six halvings of 50 mV leave 0.8 mV, and a trip outside that bracket stops the bench.
-let lower = -0.375
-let upper = -0.325
+* Eight halvings of 140 mV, which holds the untrimmed offset, leave 0.55 mV, and a trip outside
+* that bracket stops the bench.
+let lower = -0.42
+let upper = -0.28
 let middle = 0
 let found = 0
 let trip_mv = 0
 let i = 0
-while i < 6
+while i < 8
   let middle = (lower + upper) / 2
   alterparam low=$&middle
   alterparam high=$&middle
@@ -52,11 +53,11 @@ while i < 6
   let i = i + 1
 end
 let found = (lower + upper) / 2
-if found < -0.374
+if found < -0.419
   echo "decision: the trip point lies below the search bracket"
   quit 1
 end
-if found > -0.326
+if found > -0.281
   echo "decision: the trip point lies above the search bracket"
   quit 1
 end

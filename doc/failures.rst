@@ -207,6 +207,13 @@ Comparators remember their last decision
   each comparator. The trim bench keeps a fresh transient at each step until the comparator is
   reworked.
 
+Converter codes toggle at ss_cold
+  With the replica-set clock buffer the converter at ss_cold reads codes that alternate between
+  neighbours on consecutive conversions over up to 45 mV around each low transition (0, 1, 0, 1 from
+  -371 to -326 mV), so the ramp never settles on code 0 and the bench stops. tt and ff_hot read
+  clean staircases with the same bench. The alternation matches the decision memory above and
+  grows at ss_cold, where the 12.5 mV decision takes about 670 ps. It is not mended yet.
+
 Tools
 -----
 
