@@ -212,7 +212,24 @@ Converter codes toggle at ss_cold
   neighbours on consecutive conversions over up to 45 mV around each low transition (0, 1, 0, 1 from
   -371 to -326 mV), so the ramp never settles on code 0 and the bench stops. tt and ff_hot read
   clean staircases with the same bench. The alternation matches the decision memory above and
-  grows at ss_cold, where the 12.5 mV decision takes about 670 ps. It is not mended yet.
+  grows at ss_cold, where the 12.5 mV decision takes about 670 ps. STROBE now falls when GATE
+  rises again and the trigger replica discharges the ramp, about 1 ns after the sampling instant,
+  which leaves STROBE high for only about as long as that decision takes at ss_cold. A decision
+  cut off by the falling STROBE would leave the latch to the previous one. That reading was not
+  checked by a run, and the failure is not mended yet. The ``decision`` bench points the same way:
+  at ss_cold comparator 1 never read high anywhere in its trip search from -0.42 to -0.28 V.
+
+Held value moves 1.39 mV at ss_cold
+  With the replica-set clock buffer ``hold_leak`` reads -1.39 mV at ss_cold, against -0.85 mV at
+  tt and -0.53 mV at ff_hot (clean CI run of commit 475e7ca). Leakage is smallest at -40 C, so the
+  difference between the 240 MHz tone and the flat input there is more likely the switch still
+  conducting after the instant that the bench takes from the bottom crossing, with the slower gate
+  edge at ss_cold. This was not checked by a run and is not mended yet.
+
+Decision search bracket too narrow
+  A trip search narrowed to 50 mV around the nominal threshold, to save CPU, stopped at ss_cold
+  because the trip did not lie inside it. The search is back to 140 mV, which holds the untrimmed
+  offset, and still fails when the trip lies at its edge.
 
 Tools
 -----

@@ -37,14 +37,14 @@ seeds. Nothing is extracted from a layout yet, and the real-number model is not 
 | Ramp step (converter) | at most 0.1 LSB | 0.088 LSB | no figure | 0.087 LSB |
 | Power, 500 MS/s (converter) | at most 15 mW at tt | 9.70 mW | no figure | 11.36 mW |
 | Overlap conversions that differ between segments (converter) | none | 1 | no figure | 0 |
-| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 43.5 ps | APERTURE_SS | 17.1 ps |
-| Inverter-chain clock under the same step (aperture) | printed | 42.4 ps | INVERTER_SS | 22.8 ps |
+| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 43.5 ps | not finished | 17.1 ps |
+| Inverter-chain clock under the same step (aperture) | printed | 42.4 ps | not finished | 22.8 ps |
 | Swing servo phase margin (servo) | at least 60 degrees | 68.2 | 67.1 | 70.1 |
 | Gate-level loop phase margin (servo) | at least 60 degrees | 120.4 | 103.1 | 113.9 |
 | Swing change for the VDDCLK step (servo) | at most 0.5 % | 3.76 % | 4.38 % | 3.30 % |
 | SFDR, 242 MHz, 0.8 Vpp differential (sampler) | at least 40 dB | 47.2 dB | 50.3 dB | 45.9 dB |
 | SFDR, 55 MHz (sampler) | at least 40 dB | 51.9 dB | 54.6 dB | 52.7 dB |
-| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 503 ps | DECISION_SS | 525 ps |
+| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 503 ps | no figure, see below | 525 ps |
 | Follower headroom at the top of the range (headroom) | at least 0 mV | 174 mV | 23.7 mV | 341 mV |
 | Bus time constant with the bank (headroom) | at most 45 ps | 76 ps | 79 ps | 69 ps |
 
@@ -53,7 +53,9 @@ the low transitions, so its bench stops without figures there (`doc/failures.rst
 with the earlier clock buffer read 16 codes and 0.158 LSB at ss_cold at the last landing. The
 aperture figures follow the CML's swing and edge, which still move with VDDCLK, and they are
 listed as unmet. The earlier figure of 0.8 to 1.7 ps came from the first clock buffer and a bench
-that divided by the input slope at the nominal instant.
+that divided by the input slope at the nominal instant. At ss_cold comparator 1 never read high
+anywhere in its trip search from -0.42 to -0.28 V, both in that run and in a `signoff sim` of
+`decision` at ss_cold at the final commit with the search's original 140 mV bracket.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
@@ -75,7 +77,9 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`:
 | `make test` | Runs the tests of the project's own measurement code |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. CI_TIME_SENTENCE
+`signoff/` and prints `signoff/pending`. The clean-clone run named above had not finished after
+64 minutes on 8 cores, so a whole CI run takes longer than the 40 minutes it is allowed, and the
+CPU of each bench that had finished is in `doc/cpu.rst`.
 
 ## Layout of the repository
 
