@@ -212,11 +212,11 @@ Converter codes toggle at ss_cold
   neighbours on consecutive conversions over up to 45 mV around each low transition (0, 1, 0, 1 from
   -371 to -326 mV), so the ramp never settles on code 0 and the bench stops. tt and ff_hot read
   clean staircases with the same bench. The alternation matches the decision memory above and
-  grows at ss_cold, where the 12.5 mV decision takes about 670 ps. STROBE now falls when GATE
-  rises again and the trigger replica discharges the ramp, about 1 ns after the sampling instant,
-  which leaves STROBE high for only about as long as that decision takes at ss_cold. A decision
-  cut off by the falling STROBE would leave the latch to the previous one. That reading was not
-  checked by a run, and the failure is not mended yet. The ``decision`` bench points the same way:
+  grows at ss_cold, where the 12.5 mV decision takes about 670 ps. A short deck of the clock
+  buffer alone, with 200 fF on STROBE, shows STROBE high for 1.10 ns at tt and 1.40 ns at ss_cold,
+  so the comparators' reset (STROBE low) lasts only 0.90 ns at tt and 0.60 ns at ss_cold, where
+  STROBE falls 226 ps before the next sampling instant. An incomplete reset would carry each
+  decision into the next. That reading was not checked further, and the failure is not mended yet. The ``decision`` bench points the same way:
   at ss_cold comparator 1 never read high anywhere in its trip search from -0.42 to -0.28 V.
 
 Held value moves 1.39 mV at ss_cold
