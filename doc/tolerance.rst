@@ -211,3 +211,33 @@ but moves sampling instants by 0.12 to 0.14 ps and saves 2 to 3 % of CPU, and ``
 changes codes. Both benches keep the configuration's tolerance. On the first clock buffer the same calibration at ``reltol=1e-3`` with KLU let GATE grow
 to about 100 V, so a looser tolerance also needs its run checked for divergence, which the
 converter now does on GATE in every run.
+
+Sampler and aperture
+--------------------
+
+The sampler and aperture decks were compared outside CI at tt on the whole core, before their last
+changes to the clock buffer, at ``reltol=1e-4`` (gear, default solver) against ``reltol=1e-3``
+with KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``reltol=1e-4``
+     - ``reltol=1e-3`` with KLU
+   * - sampler SFDR at 242 MHz
+     - 38.34 dB, 1277 CPU s
+     - 38.42 dB, 490 CPU s
+   * - sampler, largest single-sample difference
+     - reference
+     - 1.22 mV
+   * - aperture, held-value change per ps at -0.15 V and +0.25 V
+     - 0.4438 and 0.8218 mV
+     - 0.4482 and 0.8408 mV
+   * - aperture, held values and shift
+     - reference
+     - within 0.7 mV, shift within 0.3 ps
+
+Both decks take the looser setting. The aperture's 0.3 ps is more than the 0.1 ps that the
+converter's comparison allows for sampling instants, but it is a tenth of the aperture limit, and
+the shifts that the bench now reads are 17 to 44 ps.
