@@ -1,5 +1,6 @@
 set root [pwd]
 source [file join $root scripts bench.tcl]
+source [file join $root scripts conversions.tcl]
 
 set directory [bench::environment DIR]
 set vdd [bench::environment VDD]
@@ -163,16 +164,7 @@ proc figure {figures name} {
 if {[figure $engine_figures done_time] > $stop - 4e-9} {
     error "trim: the engine finished at [figure $engine_figures done_time], too late for its run"
 }
-set codes {}
-foreach k [range 1 $levels] {
-    set code 0
-    foreach bit [range 0 5] {
-        if {[figure $engine_figures trim_level[expr {6 * ($k - 1) + $bit}]] > $half} {
-            incr code [expr {1 << $bit}]
-        }
-    }
-    lappend codes $code
-}
+set codes [conversions::trim_codes [lmap i [range 0 89] {figure $engine_figures trim_level$i}] $half]
 
 # After trim, with the codes that the engine found.
 search_deck after.sp "crossclockflash trip points after trim" [list $codes] {trimmed}
