@@ -593,12 +593,12 @@ C {lab_pin.sym} 1240 9390 0 0 {name=l223 lab=RAMP}
 C {lab_pin.sym} 1280 9420 0 1 {name=l224 lab=S1}
 C {lab_pin.sym} 1280 9390 0 1 {name=l225 lab=VDD}
 T {against the sink it trips near VDD less a PMOS threshold, later where the chain is fast} 1200 9450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 9390 0 0 {name=MS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 9390 0 0 {name=MS2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 9360 0 1 {name=l226 lab=S2}
 C {lab_pin.sym} 1660 9390 0 0 {name=l227 lab=S1}
 C {lab_pin.sym} 1700 9420 0 1 {name=l228 lab=VSS}
 C {lab_pin.sym} 1700 9390 0 1 {name=l229 lab=VSS}
-T {light load on the sink} 1620 9450 0 0 0.2 0.2 {}
+T {fast fall of S2 so that STROBE ends soon after GATE rises and the comparators get a full reset} 1620 9450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 9390 0 0 {name=MS2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 9360 0 1 {name=l230 lab=VDD}
 C {lab_pin.sym} 2080 9390 0 0 {name=l231 lab=S1}

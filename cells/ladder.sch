@@ -25,25 +25,25 @@ C {opin.sym} -600 -60 0 0 {name=p18 lab=REF13}
 C {opin.sym} -600 -40 0 0 {name=p19 lab=REF14}
 C {opin.sym} -600 -20 0 0 {name=p20 lab=REF15}
 T {REPLICA FOLLOWERS} -600 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=1u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.35u w=131u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {0.3 mA for M3 and 0.1 mA into the ladder} 60 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.52 mA for M3 and 0.1 mA into the ladder, 1 um over the ratio to centre the common mode over the corners} 60 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M2 l=0.35u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=l5 sig_type=std_logic lab=BOTTOM}
 C {lab_pin.sym} 880 -300 0 1 {name=l6 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 920 -330 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {0.3 mA for M4 less 0.1 mA from the ladder} 960 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M3 l=0.13u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.52 mA for M4 less 0.1 mA from the ladder} 960 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M3 l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=VRT}
 C {lab_pin.sym} 20 -130 0 1 {name=l11 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=TOP}
 T {hold buffer follower density} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M4 l=0.13u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M4 l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -100 0 1 {name=l14 sig_type=std_logic lab=VRB}
 C {lab_pin.sym} 920 -130 0 1 {name=l15 sig_type=std_logic lab=BOTTOM}

@@ -39,22 +39,22 @@ T {half size, takes back the channel charge} 1200 60 0 0 0.2 0.2 {}
 T {HOLD CAPACITORS} -40 270 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=CHOLDP
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=4.5u
+l=4.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 1 {name=l17 lab=HOLDP}
 C {lab_pin.sym} 0 450 0 1 {name=l18 lab=VSS}
-T {50 fF} -60 480 0 0 0.2 0.2 {}
+T {30 fF beside the follower overlap, so the bus settling after the instant moves the held value less} -60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 420 0 0 {name=CHOLDN
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=4.5u
+l=4.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=l19 lab=HOLDN}
 C {lab_pin.sym} 420 450 0 1 {name=l20 lab=VSS}
-T {50 fF} 360 480 0 0 0.2 0.2 {}
+T {as CHOLDP} 360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 420 0 0 {name=CWHOLDP model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 840 390 0 1 {name=l21 lab=HOLDP}
 C {lab_pin.sym} 840 450 0 1 {name=l22 lab=VSS}

@@ -114,6 +114,13 @@ Start-up took 272 ns
   The input bias charged 6.6 pF from 30 uA. It now carries 120 uA, and the gate level settles in
   190 to 196 ns after VGB.
 
+STROBE ended late at ss_cold
+  At ss_cold STROBE stayed high 1.5 to 1.8 ns and fell 800 ps after GATE rose, so the comparators
+  had 0.2 to 0.5 ns of reset. The second detector stage pulled S2 down through a 1 um device from
+  an S1 high of 0.85 V. A 3 um device ends STROBE about 400 ps sooner at ss_cold (short deck of the
+  whole core at ss_cold, 1.24 to 1.50 ns high). A 4 um device made the operating point fail at
+  ss_cold in gmin and source stepping with KLU, and 3 um without KLU converged.
+
 Crossing bench read an unsettled gate
   The bench read the gate mean at 9 and 23 ns, before the coupling had settled. It now reads the
   edge at 39 ns, and takes the thresholds from replicas of the switch's own finger width, since
@@ -136,9 +143,20 @@ Sampler record ended early at ss_cold
   The 64th STROBE edge fell after the 140 ns stop. Both transients now run to 142 ns.
 
 Bus time constant of 75 ps
-  The bus carries about 0.54 pF with the bank, of which the follower's 450 um current source
-  gives about 250 fF. A variant with a 250 um source, a 270 um follower and no duplicate wire load
-  gave 43 to 48 ps but cost 1.5 dB of SFDR at tt, and it is not adopted yet.
+  The bus carries about 0.76 pF with the bank, and the 90 um follower gave only 9.1 to 9.3 mS, so
+  the bus settled with 69 to 79 ps. A wider follower raised gm but its gate overlap on the hold
+  node cost SFDR (44.6 dB at tt with 360 um), as did 120 fF of plain capacitance there (44.2 dB),
+  while a shorter current source cost nothing. The follower is now 180 um on a 330 um by 0.35 um
+  source at 1.6 mA, with the ladder's replicas scaled to the same density, and the bus settles in
+  37 to 42 ps (``headroom``).
+
+Held value moved after the instant at ss_cold
+  The held value of the 240 MHz tone at its trough moved 1.2 to 1.4 mV against the flat input
+  before STROBE at ss_cold (``hold_leak``). A run that saved the bus showed the cause. The bus
+  lagged the hold node by about 2.4 mV at the instant and settled afterwards, and the follower's
+  gate overlap coupled about a third of that move back into the hold node. The faster bus alone
+  left -1.14 mV, since the wider follower also couples more. A 30 fF hold capacitor beside the
+  overlap reads -0.54 mV at ss_cold, and 45 fF read -0.42 mV.
 
 Comparator
 ----------
@@ -176,6 +194,17 @@ Kickback from a clocked tail
 Slow regeneration at ss_cold
   The latch stalled near VTn + |VTp| at 1.08 V and took about 900 ps at 8 mV. A 2 um latch NMOS and
   a 0.6 um first-stage reset brought the decision to 674 ps.
+
+First stage not reset at ss_cold
+  With the longer STROBE of the replica-set clock buffer, comparator 1 read low at 134 mV above
+  its threshold in the first cycles at ss_cold, and after a full-scale high decision it stayed high
+  at 12.5 mV below its threshold (``decision``, delay 2000 ps). In reset the first-stage nodes
+  stalled at 0.37 to 0.45 V, because the pairs have no clocked tail and stay on, and the 0.6 um
+  reset devices lost against them at 1.08 V and -40 C. Reset devices of 2 um on the first stage
+  and 1 um on the latch brought the first-stage nodes to 0.86 to 0.94 V before STROBE (short deck
+  of the whole core at ss_cold), but the extra capacitance slowed the decision to 870 ps, and 1.4 um
+  with 0.7 um gave 898 ps. Reset devices of 1 um on both stages decide in 744 ps (rising) and
+  787 ps (falling) at ss_cold (``signoff sim`` of ``decision``), against 800 ps.
 
 Converter and CI
 ----------------
@@ -218,13 +247,6 @@ Converter codes toggle at ss_cold
   STROBE falls 226 ps before the next sampling instant. An incomplete reset would carry each
   decision into the next. That reading was not checked further, and the failure is not mended yet. The ``decision`` bench points the same way:
   at ss_cold comparator 1 never read high anywhere in its trip search from -0.42 to -0.28 V.
-
-Held value moves 1.39 mV at ss_cold
-  With the replica-set clock buffer ``hold_leak`` reads -1.39 mV at ss_cold, against -0.85 mV at
-  tt and -0.53 mV at ff_hot (clean CI run of commit 475e7ca). Leakage is smallest at -40 C, so the
-  difference between the 240 MHz tone and the flat input there is more likely the switch still
-  conducting after the instant that the bench takes from the bottom crossing, with the slower gate
-  edge at ss_cold. This was not checked by a run and is not mended yet.
 
 Decision search bracket too narrow
   A trip search narrowed to 50 mV around the nominal threshold, to save CPU, stopped at ss_cold
