@@ -67,15 +67,15 @@ spiceprefix=X}
 C {lab_pin.sym} 1680 120 0 1 {name=l8 lab=VCMIN}
 C {lab_pin.sym} 1680 180 0 1 {name=l9 lab=VSS}
 T {0.6 pF keeps clock ripple off the input bias} 1620 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=MCMR l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=MCMR l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 120 0 1 {name=l10 lab=VCMIN}
-C {lab_pin.sym} 2080 150 0 0 {name=l11 lab=VCMIN}
+C {lab_pin.sym} 2080 150 0 0 {name=l11 lab=PVREF}
 C {lab_pin.sym} 2120 180 0 1 {name=l12 lab=CMS}
 C {lab_pin.sym} 2120 150 0 1 {name=l13 lab=VSS}
-T {pair density at balance, so the tail sits at CMS at every corner} 2040 210 0 0 0.2 0.2 {}
+T {follower with the pair's threshold, a low threshold draws more drop and lowers the common mode} 2040 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 570 0 0 {name=RCMS
-w=1u
-l=4.1u
+w=2u
+l=6.1u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -84,7 +84,31 @@ m=1
 }
 C {lab_pin.sym} 0 540 0 1 {name=l14 lab=CMS}
 C {lab_pin.sym} 0 600 0 1 {name=l15 lab=VSS}
-T {1.1 k, 120 uA hold the tail at 0.13 V} -60 630 0 0 0.2 0.2 {}
+T {0.82 k, with RCMV sets the follower current} -60 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 570 0 0 {name=RCMT
+w=2u
+l=11.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 420 540 0 1 {name=l300 lab=VDDCLK}
+C {lab_pin.sym} 420 600 0 1 {name=l301 lab=VCMIN}
+T {1.5 k from VDDCLK, so the common mode, the tail and the pair move with the supply} 360 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 570 0 0 {name=RCMV
+w=0.5u
+l=18.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 840 540 0 1 {name=l302 lab=VDDCLK}
+C {lab_pin.sym} 840 600 0 1 {name=l303 lab=CMS}
+T {9.5 k, VCMIN rises a tenth more than VDDCLK because the pair's body effect holds the tail back} 780 630 0 0 0.2 0.2 {}
 T {CML STAGE} -40 1260 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1410 0 0 {name=MPAIRP l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1380 0 1 {name=l16 lab=CMLN}
@@ -98,12 +122,12 @@ C {lab_pin.sym} 400 1410 0 0 {name=l21 lab=INGN}
 C {lab_pin.sym} 440 1440 0 1 {name=l22 lab=TAIL}
 C {lab_pin.sym} 440 1410 0 1 {name=l23 lab=VSS}
 T {gm near 9 per mA, steepest edge with its own drain load} 360 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1410 0 0 {name=MTAIL l=0.13u w=10u ng=2 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1410 0 0 {name=MTAIL l=0.5u w=10u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1380 0 1 {name=l24 lab=TAIL}
 C {lab_pin.sym} 820 1410 0 0 {name=l25 lab=VTAIL}
 C {lab_pin.sym} 860 1440 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 860 1410 0 1 {name=l27 lab=VSS}
-T {0.15 V saturation at 3 mA, short so the tail node stays light} 780 1470 0 0 0.2 0.2 {}
+T {800 um at 0.5 um, saturated above 0.16 V at 3 mA} 780 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 1410 0 0 {name=RLOADP
 w=2u
 l=2.0u
@@ -310,13 +334,13 @@ C {lab_pin.sym} 860 4770 0 1 {name=l101 lab=VSS}
 T {20 uA} 780 4830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4770 0 0 {name=MSINKC l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4740 0 1 {name=l102 lab=REFTAP}
-C {lab_pin.sym} 1240 4770 0 0 {name=l103 lab=VCMIN}
+C {lab_pin.sym} 1240 4770 0 0 {name=l103 lab=PVREF}
 C {lab_pin.sym} 1280 4800 0 1 {name=l104 lab=SINKC}
 C {lab_pin.sym} 1280 4770 0 1 {name=l105 lab=VSS}
-T {cascode, so the reference drop does not follow VDDCLK} 1200 4830 0 0 0.2 0.2 {}
+T {cascode biased from VGB, so the reference drop does not follow VDDCLK} 1200 4830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 4770 0 0 {name=RSWREF
 w=0.5u
-l=70u
+l=41.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -325,43 +349,31 @@ m=1
 }
 C {lab_pin.sym} 1680 4740 0 1 {name=l106 lab=VDDCLK}
 C {lab_pin.sym} 1680 4800 0 1 {name=l107 lab=REFTAP}
-T {37 k, its drop is 0.8 of the CML swing} 1620 4830 0 0 0.2 0.2 {}
+T {21 k, its drop is half the CML swing} 1620 4830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 4770 0 0 {name=RLR1
 w=0.5u
-l=27.8u
+l=37.8u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 4740 0 1 {name=l108 lab=VDDCLK}
+C {lab_pin.sym} 2100 4740 0 1 {name=l108 lab=CMLP}
 C {lab_pin.sym} 2100 4800 0 1 {name=l109 lab=TAPR}
-T {64 loads in parallel, 0.8 of the replica drop} 2040 4830 0 0 0.2 0.2 {}
+T {19 k to each side, TAPR is the CML common mode, half the swing below VDDCLK} 2040 4830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 5190 0 0 {name=RLR2
 w=0.5u
-l=7.4u
+l=37.8u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 5160 0 1 {name=l110 lab=TAPR}
-C {lab_pin.sym} 0 5220 0 1 {name=l111 lab=ONR}
-T {the rest of the 64th load} -60 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 5190 0 0 {name=MPAIRR l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 5160 0 1 {name=l112 lab=ONR}
-C {lab_pin.sym} 400 5190 0 0 {name=l113 lab=VGB}
-C {lab_pin.sym} 440 5220 0 1 {name=l114 lab=TAILR}
-C {lab_pin.sym} 440 5190 0 1 {name=l115 lab=VSS}
-T {a 64th of the pair, on as the pair is at the low level} 360 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 5190 0 0 {name=MTAILR l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 5160 0 1 {name=l116 lab=TAILR}
-C {lab_pin.sym} 820 5190 0 0 {name=l117 lab=VTAIL}
-C {lab_pin.sym} 860 5220 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 860 5190 0 1 {name=l119 lab=VSS}
-T {a 64th of the tail, so the servo sets the current of the low level} 780 5250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 5160 0 1 {name=l110 lab=CMLN}
+C {lab_pin.sym} 0 5220 0 1 {name=l111 lab=TAPR}
+T {as RLR1 on the other side} -60 5250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 5190 0 0 {name=RSVIN
 w=0.5u
 l=10u
@@ -414,12 +426,12 @@ C {lab_pin.sym} 1260 5580 0 1 {name=l142 lab=VTAIL}
 C {lab_pin.sym} 1260 5640 0 1 {name=l143 lab=VSS}
 T {1 pF, with the tail gates sets the servo bandwidth} 1200 5670 0 0 0.2 0.2 {}
 T {INPUT BIAS CURRENT} -40 6300 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6450 0 0 {name=MCMP l=2u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 6420 0 1 {name=l144 lab=VGB}
-C {lab_pin.sym} -20 6450 0 0 {name=l145 lab=PVREF}
-C {lab_pin.sym} 20 6480 0 1 {name=l146 lab=VCMIN}
-C {lab_pin.sym} 20 6450 0 1 {name=l147 lab=VGB}
-T {twelve units, 120 uA charge the input caps in 40 ns at start-up} -60 6510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6450 0 0 {name=MCMSINK l=2u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6420 0 1 {name=l144 lab=VCMIN}
+C {lab_pin.sym} -20 6450 0 0 {name=l145 lab=SINKG}
+C {lab_pin.sym} 20 6480 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 20 6450 0 1 {name=l147 lab=VSS}
+T {eight sink units, 80 uA of the common-mode drop} -60 6510 0 0 0.2 0.2 {}
 T {GATE LEVEL} -40 7140 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 7290 0 0 {name=MREPI l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7260 0 1 {name=l148 lab=VGB}
@@ -574,13 +586,13 @@ C {lab_pin.sym} 20 9390 0 1 {name=l215 lab=VGB}
 T {100 uA from VGB so the delay does not follow VDD} -60 9450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 9390 0 0 {name=CRAMP
 model=cap_cmim
-w=2.5u
-l=2.5u
+w=1.8u
+l=1.8u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 420 9360 0 1 {name=l216 lab=RAMP}
 C {lab_pin.sym} 420 9420 0 1 {name=l217 lab=VSS}
-T {9 fF beside the gate and junction load, centres STROBE in its window} 360 9450 0 0 0.2 0.2 {}
+T {5 fF beside the gate and junction load, centres STROBE in its window} 360 9450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 9390 0 0 {name=MS1N l=2u w=2u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 9360 0 1 {name=l218 lab=S1}
 C {lab_pin.sym} 820 9390 0 0 {name=l219 lab=RAMPN}

@@ -110,6 +110,23 @@ Common-mode servo let the swing follow VDDCLK
   100 mV, and the amplifier lost its tail at 1.18 V. The servo now regulates a 1/64 replica of
   pair, tail and load at the low level. The swing still moves 3.3 to 4.4 % per 100 mV.
 
+Replica servo did not hold the main swing
+  The 1/64 replica held its own low level, but the main pair of 0.13 um and a tail out of
+  saturation (-23 to -34 mV of margin) let the main swing move 3.3 to 4.4 % and the bottom
+  crossing 13.7 ps per 100 mV of VDDCLK. The pair's input common mode now hangs from VDDCLK through
+  1.5 k, with a follower whose drop tracks the pair's threshold and a 9.5 k resistor that makes it
+  rise 1.03 to 1.05 times the step, so the pair and tail keep their voltages. The tail is 800 um at
+  0.5 um. The servo senses the main stage's own common mode through 19 k from each output, against
+  half the swing dropped on an rppd from a VGB current. In a short deck of bias, clock buffer,
+  sampler and hold buffer every crossing moves under 1 ps per 100 mV, and ``servo`` reads 0.07 to
+  0.24 % of swing change with 39 to 113 mV of tail margin.
+
+Gate level jumped with the CML common mode
+  With the crossings static, the aperture bench still read 26.2 ps at tt (the deck before its
+  settled start). The gate mid level VMID jumps about 31 mV when the CML common mode steps, and the
+  level loop brings it back with a time constant of 20 to 25 ns through the bias resistors. With
+  VMID held ideal in a short deck the shift halved. This is not mended yet.
+
 Start-up took 272 ns
   The input bias charged 6.6 pF from 30 uA. It now carries 120 uA, and the gate level settles in
   190 to 196 ns after VGB.
@@ -119,7 +136,10 @@ STROBE ended late at ss_cold
   had 0.2 to 0.5 ns of reset. The second detector stage pulled S2 down through a 1 um device from
   an S1 high of 0.85 V. A 3 um device ends STROBE about 400 ps sooner at ss_cold (short deck of the
   whole core at ss_cold, 1.24 to 1.50 ns high). A 4 um device made the operating point fail at
-  ss_cold in gmin and source stepping with KLU, and 3 um without KLU converged.
+  ss_cold in gmin and source stepping with KLU, and 3 um without KLU converged. The wider device,
+  the comparators' larger reset devices and the new CML stage put STROBE up to 446 ps after the
+  instant at ss_cold, and a ramp capacitor of 1.8 um square instead of 2.5 um brings the window to
+  279 to 431 ps (``crossing`` at ss_cold and ff_hot).
 
 Crossing bench read an unsettled gate
   The bench read the gate mean at 9 and 23 ns, before the coupling had settled. It now reads the
@@ -132,6 +152,23 @@ Front-end benches
 Sweeps on the whole core were slow
   A threshold sweep at 1 mV solves the whole core at every point and cost 60 to 225 s. The
   aperture sweep is now 10 mV read on a log scale, and hold_leak sweeps coarse and then fine.
+
+The aperture deck read an unsettled start
+  The deck took its settled value before the first step from 6 to 26 ns after a plain operating
+  point. When the clock starts, the CML outputs fall about 60 mV from their balanced level and the
+  gate level recovers with about 20 ns, so the +0.25 V held value still moved 12 mV between 25 and
+  99 ns at tt without any step. The deck now starts with the CML outputs at their clocked averages,
+  steps at 60 ns, and reads the 2 ps delay in the ten samples before the step, alternating so that
+  a steady drift adds to both means. Its tt figure with the same clock buffer fell from 43.5 to
+  30.8 ps.
+
+The aperture deck never finished at ss_cold
+  The whole core's DC operating point failed at ss_cold in gmin and source stepping, so the
+  threshold sweep gave no data, and the deck ran on with empty levels until a run whose inputs
+  were equal balanced the middle comparator exactly and hung in ngspice's transient operating
+  point. The thresholds now come from replica gates that climb in stairs within a transient, the
+  inputs start apart and blend into the sine over 2 ns, and a missing level, instant or edge stops
+  the deck.
 
 hold_leak read the wrong STROBE
   ``from=sample_time`` named a vector instead of passing its value. The deck now passes ``$&``.
