@@ -131,13 +131,13 @@ C {lab_pin.sym} 2420 -570 0 1 {name=p84 lab=FIRSTN}
 C {lab_pin.sym} 2380 -600 0 0 {name=p85 lab=LATCHP}
 C {lab_pin.sym} 2420 -600 0 1 {name=p86 lab=VSS}
 T {as MLATCHN1} 2490 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -450 0 0 {name=MRESET1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -450 0 0 {name=MRESET1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -420 0 1 {name=p87 lab=LATCHP}
 C {lab_pin.sym} 1820 -480 0 1 {name=p88 lab=VDD}
 C {lab_pin.sym} 1780 -450 0 0 {name=p89 lab=STROBE}
 C {lab_pin.sym} 1820 -450 0 1 {name=p90 lab=VDD}
-T {back to VDD within the reset at ss_cold} 1890 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -450 0 0 {name=MRESET2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {back to VDD within the reset at ss_cold, wider than the first stage for a faster decision there} 1890 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -450 0 0 {name=MRESET2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -420 0 1 {name=p91 lab=LATCHN}
 C {lab_pin.sym} 2420 -480 0 1 {name=p92 lab=VDD}
 C {lab_pin.sym} 2380 -450 0 0 {name=p93 lab=STROBE}

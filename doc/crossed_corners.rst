@@ -86,3 +86,57 @@ What failed
 
 The comparator's decision bench, the servo and the sampler were not run at the crossed corners, and
 neither were the runs marked not run above.
+
+After the CML stage and hold buffer rework
+------------------------------------------
+
+The crossed rows of the configuration ran again in the clean CI of commit 0777a52, with the CML
+common mode on VDDCLK, the 180 um follower, the 30 fF hold capacitor and a 1.8 um ramp capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Crossed corner
+     - Figure
+     - Limit
+   * - follower_headroom_slow_hot (headroom_slow_hot)
+     - ss, 105 C, 1.08 V, bcs
+     - 17.0 mV
+     - at least 0
+   * - ladder_common_mode_slow_hot (headroom_slow_hot)
+     - ss, 105 C, 1.08 V, bcs
+     - 1.13 mV
+     - at most 1.5
+   * - hold_leak_low_slow_hot (hold_leak_slow_hot)
+     - ss, 105 C, 1.08 V, wcs
+     - -0.57 mV
+     - at least -1
+   * - strobe_late_slow_hot (crossing_slow_hot)
+     - ss, 105 C, 1.08 V, bcs
+     - 391 ps
+     - at most 450
+   * - edge_slope_slow_hot (crossing_slow_hot)
+     - ss, 105 C, 1.08 V, bcs
+     - **2.53 V/ns**
+     - at least 3.8
+   * - top_tracked_slow_hot (crossing_slow_hot)
+     - ss, 105 C, 1.08 V, bcs
+     - 0.115 V
+     - at least 0
+   * - strobe_late_fast_cold (crossing_fast_cold)
+     - ff, -40 C, 1.32 V, wcs
+     - 444 ps
+     - at most 450
+   * - edge_slope_fast_cold (crossing_fast_cold)
+     - ff, -40 C, 1.32 V, wcs
+     - 4.06 V/ns
+     - at least 3.8
+   * - top_tracked_fast_cold (crossing_fast_cold)
+     - ff, -40 C, 1.32 V, wcs
+     - 0.205 V
+     - at least 0
+
+Only the gate slope at ss, 105 C, 1.08 V still misses its row, and it stands in
+``signoff/pending``. The latch reset of the comparator was widened after that run, which adds a
+little load on STROBE, and the crossed benches were not rerun with it.

@@ -105,7 +105,9 @@ belong to the comparator, its trim and the engine, which are not reworked yet; e
    * - A 1.0 Vpp gate swing needs more than the CML can give on 1.08 V, so the servo runs out of
        tail current and the swing follows the rail
      - blocking
-     - About 0.8 Vpp at the gate, servoed, with tail and pair saturated at 1.08 V
+     - About 0.8 Vpp at the gate, servoed on the main stage's own common mode against half the
+       swing on an rppd fed from VGB, with the pair's input common mode following VDDCLK so that
+       tail and pair stay saturated at 1.08 V
      - ``servo`` (swing at 1.08 and 1.18 V at ss_cold, both loops' phase margins)
    * - Trimmed offset truncated by the search, coarse and uneven steps, one code of error at the
        31/32 carry
@@ -134,8 +136,8 @@ belong to the comparator, its trim and the engine, which are not reworked yet; e
      - ``aperture``, and the planted fault on the gate-level replica
    * - Hold droop once the window is centred at ff_hot
      - major
-     - Droop limit of 1 mV before STROBE at ff_hot and at 105 C with 1.08 V, met by the hold
-       capacitance
+     - Droop limit of 1 mV before STROBE at ff_hot and at 105 C with 1.08 V, met by a 30 fF hold
+       capacitor beside the follower's gate overlap and a bus that settles within 45 ps
      - ``hold_leak`` at every corner, crossed-corner run at 105 C with 1.08 V
    * - A half-unit rounding source shifts a quarter step the wrong way
      - major

@@ -240,8 +240,55 @@ First stage not reset at ss_cold
   reset devices lost against them at 1.08 V and -40 C. Reset devices of 2 um on the first stage
   and 1 um on the latch brought the first-stage nodes to 0.86 to 0.94 V before STROBE (short deck
   of the whole core at ss_cold), but the extra capacitance slowed the decision to 870 ps, and 1.4 um
-  with 0.7 um gave 898 ps. Reset devices of 1 um on both stages decide in 744 ps (rising) and
+  with 0.7 um gave 898 ps. Reset devices of 1 um on both stages decided in 744 ps (rising) and
   787 ps (falling) at ss_cold (``signoff sim`` of ``decision``), against 800 ps.
+
+Decision at ss_cold past 800 ps with the new CML stage
+  With the new CML stage and hold buffer the same comparator decided in 808 ps (rising) and
+  790 ps (falling) at ss_cold in the clean CI of commit 0777a52. A weaker first-stage reset speeds
+  the rising decision but leaves memory for the falling one, and a stronger one does the reverse.
+  ``signoff sim`` of ``decision`` at ss_cold gave, for first-stage and latch reset widths:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - First stage
+       - Latch
+       - Rising
+       - Falling
+     * - 0.8 um
+       - 1 um
+       - 667 ps
+       - 875 ps
+     * - 0.8 um
+       - 0.8 um
+       - 666 ps
+       - 891 ps
+     * - 1 um
+       - 1 um
+       - 808 ps
+       - 790 ps
+     * - 1 um
+       - 1.4 um
+       - 801 ps
+       - 774 ps
+     * - 0.9 um
+       - 1.4 um
+       - 751 ps
+       - 786 ps
+     * - 1 um
+       - 2 um
+       - 787 ps
+       - 771 ps
+
+  A 1.5 um latch PMOS with the 1.4 um latch reset gave 833 ps. The latch reset is now 2 um and the
+  first-stage reset 1 um, 13 ps inside the limit. The comparator's rework is the next step.
+
+Trim search stopped at ff_hot
+  In the same CI the trim search before trim stopped at ff_hot with mismatch sample 2 on
+  ``timestep too small`` at node vgb, in the sixth of its search steps. The same deck ran through
+  with a latch reset of 0.8 um and of 2 um, so the failure follows the exact sizes rather than a
+  fault of the circuit, and it was not traced further.
 
 Converter and CI
 ----------------

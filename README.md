@@ -25,37 +25,40 @@ current flows in VRT or VRB.
 ## Results
 
 Every figure below comes from the schematic netlists of the cells, with estimated wire loads, in
-the whole `.ci/run` on a clean clone of commit 475e7ca with an empty HOME (`signoff run` of
+the whole `.ci/run` on a clean clone of commit 0777a52 with an empty HOME (`signoff run` of
 `signoff/crossclockflash.toml`). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and
 ff_hot (1.32 V, 105 C). The converter and trim runs use the kit's mismatch libraries with fixed
 seeds. Nothing is extracted from a layout yet, and the real-number model is not built.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Distinct codes (converter) | at least 16 | 16 | no figure, see below | 16 |
-| Largest transition error, endpoint fit (converter) | at most 0.35 LSB | 0.126 LSB | no figure | 0.075 LSB |
-| Ramp step (converter) | at most 0.1 LSB | 0.088 LSB | no figure | 0.087 LSB |
-| Power, 500 MS/s (converter) | at most 15 mW at tt | 9.70 mW | no figure | 11.36 mW |
-| Overlap conversions that differ between segments (converter) | none | 1 | no figure | 0 |
-| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 43.5 ps | not finished | 17.1 ps |
-| Inverter-chain clock under the same step (aperture) | printed | 42.4 ps | not finished | 22.8 ps |
-| Swing servo phase margin (servo) | at least 60 degrees | 68.2 | 67.1 | 70.1 |
-| Gate-level loop phase margin (servo) | at least 60 degrees | 120.4 | 103.1 | 113.9 |
-| Swing change for the VDDCLK step (servo) | at most 0.5 % | 3.76 % | 4.38 % | 3.30 % |
-| SFDR, 242 MHz, 0.8 Vpp differential (sampler) | at least 40 dB | 47.2 dB | 50.3 dB | 45.9 dB |
-| SFDR, 55 MHz (sampler) | at least 40 dB | 51.9 dB | 54.6 dB | 52.7 dB |
-| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 503 ps | no figure, see below | 525 ps |
-| Follower headroom at the top of the range (headroom) | at least 0 mV | 174 mV | 23.7 mV | 341 mV |
-| Bus time constant with the bank (headroom) | at most 45 ps | 76 ps | 79 ps | 69 ps |
+| Distinct codes (converter) | at least 16 | 16 | 16 | 16 |
+| Largest transition error, endpoint fit (converter) | at most 0.35 LSB | 0.194 LSB | 0.147 LSB | 0.127 LSB |
+| Ramp step (converter) | at most 0.1 LSB | 0.091 LSB | 0.089 LSB | 0.090 LSB |
+| Power, 500 MS/s (converter) | at most 15 mW at tt | 11.74 mW | 8.76 mW | 15.17 mW |
+| Overlap conversions that differ between segments (converter) | none | 0 | 0 | 0 |
+| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | no figure, see below | no figure | no figure |
+| Swing servo phase margin (servo) | at least 60 degrees | 81.6 | 78.9 | 83.7 |
+| Gate-level loop phase margin (servo) | at least 60 degrees | 121.2 | 103.1 | 113.8 |
+| Swing change for the VDDCLK step (servo) | at most 0.5 % | 0.064 % | 0.240 % | 0.220 % |
+| CML tail margin at the corner's VDDCLK (servo) | at least 0 mV | 84.1 mV | 38.6 mV | 112.5 mV |
+| SFDR, 242 MHz, 0.8 Vpp differential (sampler) | at least 40 dB | 45.4 dB | 44.6 dB | 45.8 dB |
+| SFDR, 55 MHz (sampler) | at least 40 dB | 52.2 dB | 56.3 dB | 53.3 dB |
+| Least gate slope over the crossing window (crossing) | at least 3.8 V/ns | 3.38 V/ns | 3.55 V/ns | 3.25 V/ns |
+| STROBE after the sampling instant (crossing) | 250 to 450 ps | 298 to 404 ps | 334 to 431 ps | 279 to 395 ps |
+| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 556 ps | 808 ps, see below | 552 ps |
+| Held value against a flat input before STROBE (hold_leak) | within 1 mV | -0.35 mV | -0.55 mV | +0.01 mV |
+| Gate level within 1 mV after power-up (startup) | at most 200 ns | 170 ns | 174 ns | 174 ns |
+| Follower headroom at the top of the range (headroom) | at least 0 mV | 199 mV | 54 mV | 358 mV |
+| Bus time constant with the bank (headroom) | at most 45 ps | 41.9 ps | 42.0 ps | 37.0 ps |
 
-At ss_cold the converter's codes alternate between neighbours on consecutive conversions around
-the low transitions, so its bench stops without figures there (`doc/failures.rst`). The converter
-with the earlier clock buffer read 16 codes and 0.158 LSB at ss_cold at the last landing. The
-aperture figures follow the CML's swing and edge, which still move with VDDCLK, and they are
-listed as unmet. The earlier figure of 0.8 to 1.7 ps came from the first clock buffer and a bench
-that divided by the input slope at the nominal instant. At ss_cold comparator 1 never read high
-anywhere in its trip search from -0.42 to -0.28 V, both in that run and in a `signoff sim` of
-`decision` at ss_cold at the final commit with the search's original 140 mV bracket.
+The aperture deck now starts with the CML outputs at their clocked averages and reads its 2 ps
+delay inside the same run. With the new CML stage it stopped at every corner on its own check,
+because STROBE edges inside its delay window fell up to 0.5 ns from the phase that its instant run
+had found, which was not traced. With the earlier clock buffer the same deck read 30.8, 31.1 and
+22.1 ps, and a short deck of the new CML stage moves every crossing under 1 ps per 100 mV.
+
+RESET_NOTE
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
@@ -77,9 +80,9 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`:
 | `make test` | Runs the tests of the project's own measurement code |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. The clean-clone run named above had not finished after
-64 minutes on 8 cores, so a whole CI run takes longer than the 40 minutes it is allowed, and the
-CPU of each bench that had finished is in `doc/cpu.rst`.
+`signoff/` and prints `signoff/pending`. The clean-clone run named above took 65.7 minutes on
+8 cores, longer than the 40 minutes it is allowed, and the CPU of each bench and corner is in
+`doc/cpu.rst`.
 
 ## Layout of the repository
 
