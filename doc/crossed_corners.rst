@@ -139,4 +139,6 @@ common mode on VDDCLK, the 180 um follower, the 30 fF hold capacitor and a 1.8 u
 
 Only the gate slope at ss, 105 C, 1.08 V still misses its row, and it stands in
 ``signoff/pending``. The latch reset of the comparator was widened after that run, which adds a
-little load on STROBE, and the crossed benches were not rerun with it.
+little load on STROBE. With it ``crossing_fast_cold`` puts STROBE 447 ps after the earliest
+instant (``signoff sim`` at the final commit), 3 ps inside its window, and the other crossed
+benches were not rerun.

@@ -288,7 +288,8 @@ Trim search stopped at ff_hot
   In the same CI the trim search before trim stopped at ff_hot with mismatch sample 2 on
   ``timestep too small`` at node vgb, in the sixth of its search steps. The same deck ran through
   with a latch reset of 0.8 um and of 2 um, so the failure follows the exact sizes rather than a
-  fault of the circuit, and it was not traced further.
+  fault of the circuit, and it was not traced further. With the 2 um latch reset ``trim`` ran at
+  every corner and sample (``signoff sim`` at the final commit).
 
 Converter and CI
 ----------------

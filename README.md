@@ -55,10 +55,17 @@ seeds. Nothing is extracted from a layout yet, and the real-number model is not 
 The aperture deck now starts with the CML outputs at their clocked averages and reads its 2 ps
 delay inside the same run. With the new CML stage it stopped at every corner on its own check,
 because STROBE edges inside its delay window fell up to 0.5 ns from the phase that its instant run
-had found, which was not traced. With the earlier clock buffer the same deck read 30.8, 31.1 and
-22.1 ps, and a short deck of the new CML stage moves every crossing under 1 ps per 100 mV.
+had found, which was not traced. On the clock buffer of commit ff23095 `signoff sim` of the same
+deck read 30.8, 31.1 and 22.1 ps, and a short deck of the new CML stage moves every crossing under
+1 ps per 100 mV.
 
-RESET_NOTE
+After that run the comparator's latch reset went from 1 um to 2 um, because comparator 1 decided
+in 808 ps at ss_cold there (`doc/failures.rst`). At the final commit `signoff sim` of `decision`
+reads 787 ps at ss_cold (with the same netlists in a copy of the tree), 568 ps at tt and 580 ps at
+ff_hot, `trim` runs at every corner and sample with a trim range of 17 to 23 codes, and `crossing`
+puts STROBE 341 to 438 ps after the instant at ss_cold and 447 ps at ff, -40 C, 1.32 V
+(`crossing_fast_cold`). The converter, sampler, servo, hold_leak, startup and aperture were not
+rerun after that change, and no whole CI ran on the final commit.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
