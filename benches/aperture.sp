@@ -432,3 +432,4 @@ else
   echo "error: $&failed checks failed, no figures"
 end
 .endc
+.end

@@ -108,7 +108,7 @@ m=1
 }
 C {lab_pin.sym} 840 540 0 1 {name=l302 lab=VDDCLK}
 C {lab_pin.sym} 840 600 0 1 {name=l303 lab=CMS}
-T {9.5 k, VCMIN rises a tenth more than VDDCLK because the pair's body effect holds the tail back} 780 630 0 0 0.2 0.2 {}
+T {9.5 k, VCMIN rises 3 to 5 % more than VDDCLK because the pair's body effect holds the tail back} 780 630 0 0 0.2 0.2 {}
 T {CML STAGE} -40 1260 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1410 0 0 {name=MPAIRP l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1380 0 1 {name=l16 lab=CMLN}
