@@ -30,14 +30,6 @@ set common 0.05
 bench::prepare $directory
 bench::mismatch_header [bench::environment HEADER] [file join $directory header_mismatch.spice]
 
-proc range {from to} {
-    set result {}
-    for {set i $from} {$i <= $to} {incr i} {
-        lappend result $i
-    }
-    return $result
-}
-
 # CORE
 # Supplies and references through 10 ohm, clock and input through 50 ohm, and the core with its logic.
 proc core {channel input logic} {
@@ -64,29 +56,29 @@ $input
 rinp inp_source inp 50
 rinn inn_source inn 50
 xcore vdd vddclk 0 vgb vrt vrb inp inn ckp ckn cal
-+ [join [lmap i [range 0 89] {string cat trim$i}]]
-+ [join [lmap k [range 1 15] {string cat therm$k}]]
++ [join [lmap i [bench::range 0 89] {string cat trim$i}]]
++ [join [lmap k [bench::range 1 15] {string cat therm$k}]]
 + clkout flash_core"
-    foreach k [range 1 15] {
+    foreach k [bench::range 1 15] {
         puts $channel "xload_therm$k therm$k 0 cparasitic c=5f"
     }
     puts $channel "xload_clkout clkout 0 cparasitic c=5f"
-    foreach i [range 0 89] {
+    foreach i [bench::range 0 89] {
         puts $channel "rtrim$i trim_drive$i trim$i 1k"
     }
     puts $channel "rcal cal_drive cal 1k"
-    foreach bit [range 0 3] {
+    foreach bit [bench::range 0 3] {
         puts $channel "rcode$bit code_drive$bit d$bit 1k"
         puts $channel "xload_code$bit d$bit 0 cparasitic c=5f"
     }
-    set trim_digital [lmap i [lreverse [range 0 89]] {string cat trim_digital$i}]
-    set therm_digital [lmap k [lreverse [range 1 15]] {string cat therm_digital$k}]
-    set code_digital [lmap bit [lreverse [range 0 3]] {string cat code_digital$bit}]
+    set trim_digital [lmap i [lreverse [bench::range 0 89]] {string cat trim_digital$i}]
+    set therm_digital [lmap k [lreverse [bench::range 1 15]] {string cat therm_digital$k}]
+    set code_digital [lmap bit [lreverse [bench::range 0 3]] {string cat code_digital$bit}]
     lassign $logic reset start arguments
     puts $channel "
 vreset reset 0 $reset
 vstart start 0 $start
-ainputs \[clkout reset start [lmap k [lreverse [range 1 15]] {string cat therm$k}]\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
+ainputs \[clkout reset start [lmap k [lreverse [bench::range 1 15]] {string cat therm$k}]\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
 .model logic_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
 alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $trim_digital $code_digital\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\" $arguments\] delay=10p
@@ -134,13 +126,13 @@ core $deck "vinp inp_source 0 $positive\nvinn inn_source 0 $negative" [list $res
 puts $deck ".options interp
 .tran 20p $calibration_stop 0 100p
 .control
-save v(done) v(xcore.gate) [join [lmap i [range 0 89] {string cat v(trim$i)}]]
+save v(done) v(xcore.gate) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]]
 run
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.txt v(xcore.gate)
 meas tran done_time when v(done)=$half rise=1"
-foreach i [range 0 89] {
+foreach i [bench::range 0 89] {
     puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$calibration_stop - 1e-9}]"
 }
 puts $deck "rusage time\n.endc\n.end"
@@ -151,7 +143,7 @@ set figures [bench::figures $calibration_log]
 if {[figure $figures done_time] > $calibration_stop - 4e-9} {
     error "converter: calibration ended at [figure $figures done_time], too late for its run"
 }
-set codes [conversions::trim_codes [lmap i [range 0 89] {figure $figures trim_level$i}] $half]
+set codes [conversions::trim_codes [lmap i [bench::range 0 89] {figure $figures trim_level$i}] $half]
 
 # The gate level starts from the operating point with the clock stopped and takes about twenty
 # cycles to settle under the running clock, so CAL_START waits 25 cycles, and the run prints the
@@ -178,7 +170,7 @@ incr segments
 set restore "\"+trim=[conversions::trim_hex $codes]\""
 set decks {}
 set windows {}
-foreach segment [range 0 [expr {$segments - 1}]] {
+foreach segment [bench::range 0 [expr {$segments - 1}]] {
     set first [expr {int(floor(([lindex $edges $segment] - $ramp_low) / $ramp_step + 1e-9))}]
     set last [expr {int(ceil(([lindex $edges [expr {$segment + 1}]] - $ramp_low) / $ramp_step - 1e-9))}]
     if {$segment > 0} {
@@ -229,7 +221,7 @@ set segment_pairs {}
 set powers {}
 set durations {}
 set run_seconds [list [cpu::analysis_seconds $calibration_log]]
-foreach segment [range 0 [expr {$segments - 1}]] {
+foreach segment [bench::range 0 [expr {$segments - 1}]] {
     set log [lindex $logs $segment]
     lappend run_seconds [cpu::analysis_seconds $log]
     lassign [lindex $windows $segment] from to count
@@ -252,7 +244,7 @@ foreach segment [range 0 [expr {$segments - 1}]] {
 
 set compared 0
 set mismatches 0
-foreach segment [range 1 [expr {$segments - 1}]] {
+foreach segment [bench::range 1 [expr {$segments - 1}]] {
     lassign [conversions::overlap [lindex $segment_pairs [expr {$segment - 1}]] [lindex $segment_pairs $segment] [expr {$ramp_step / 4}] 3] count differing
     incr compared $count
     incr mismatches $differing
@@ -276,12 +268,12 @@ puts "calibration_ns = [format %.2f [expr {1e9 * ([figure $figures done_time] - 
 puts "gate_mid_v = [format %.4f $gate_mid]"
 puts "gate_drift_mv = [format %.3f [expr {1000 * $gate_drift}]]"
 puts "gate_settle_mv = [format %.3f [expr {1000 * $gate_settle}]]"
-foreach k [range 1 15] {
+foreach k [bench::range 1 15] {
     puts "trim_code_$k = [lindex $codes [expr {$k - 1}]]"
     puts "transition_${k}_mv = [format %.2f [expr {1000 * [lindex [dict get $result transitions] [expr {$k - 1}]]}]]"
     puts "inl_${k}_lsb = [format %.4f [lindex [dict get $result inl] [expr {$k - 1}]]]"
 }
-foreach k [range 1 14] {
+foreach k [bench::range 1 14] {
     puts "dnl_${k}_lsb = [format %.4f [lindex [dict get $result dnl] [expr {$k - 1}]]]"
 }
 puts "calibration_cpu_s = [format %.1f [lindex $run_seconds 0]]"

@@ -12,14 +12,6 @@ set half [expr {$vdd / 2}]
 
 bench::prepare $directory
 
-proc range {from to} {
-    set result {}
-    for {set i $from} {$i <= $to} {incr i} {
-        lappend result $i
-    }
-    return $result
-}
-
 # SHARED NETLIST
 # Every run places the same devices in the same order, so one seed gives them the same mismatch.
 # Each comparator sees its own taps, and a bench source puts the search input x on top of them:
@@ -37,9 +29,9 @@ proc core {channel trim_drive cal_drive} {
     puts $channel "rrt vrt_source vrt 10"
     puts $channel "rrb vrb_source vrb 10"
     puts $channel "xbias vdd 0 vgb cal nbias pbias calh calhb bias"
-    puts $channel "xladder vdd 0 vrt vrb pbias [join [lmap k [range 1 $levels] {string cat ref$k}]] ladder"
-    foreach k [range 1 $levels] {
-        set bits [lmap bit [range 0 5] {string cat trim[expr {6 * ($k - 1) + $bit}]}]
+    puts $channel "xladder vdd 0 vrt vrb pbias [join [lmap k [bench::range 1 $levels] {string cat ref$k}]] ladder"
+    foreach k [bench::range 1 $levels] {
+        set bits [lmap bit [bench::range 0 5] {string cat trim[expr {6 * ($k - 1) + $bit}]}]
         puts $channel "xcomparator$k vdd 0 inp$k inn$k ref$k ref[expr {16 - $k}] strobe calh calhb [join $bits] nbias out$k outb$k comparator"
         puts $channel "xload$k out$k 0 cparasitic c=5f"
         puts $channel "vsearch_positive$k inp$k ref$k dc 0"
@@ -53,7 +45,7 @@ proc core {channel trim_drive cal_drive} {
     puts $channel "rclock clock_source clock 50"
     puts $channel $trim_drive
     puts $channel $cal_drive
-    foreach i [range 0 89] {
+    foreach i [bench::range 0 89] {
         puts $channel "rtrim$i trim_drive$i trim$i 1k"
     }
     puts $channel "rcal cal_drive cal 1k"
@@ -61,7 +53,7 @@ proc core {channel trim_drive cal_drive} {
 
 proc trim_sources {codes} {
     global vdd
-    return [join [lmap i [range 0 89] {
+    return [join [lmap i [bench::range 0 89] {
         set code [lindex $codes [expr {$i / 6}]]
         string cat "vtrim$i trim_drive$i 0 [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
     }] "\n"]
@@ -71,19 +63,19 @@ proc trim_sources {codes} {
 # decision read in the last cycle. alter changes only the sources, so the mismatch stays.
 proc search {channel label} {
     global levels half
-    foreach k [range 1 $levels] {
+    foreach k [bench::range 1 $levels] {
         puts $channel "let x$k = 0"
     }
     puts $channel "let step = 0.032"
-    foreach s [range 1 8] {
-        foreach k [range 1 $levels] {
+    foreach s [bench::range 1 8] {
+        foreach k [bench::range 1 $levels] {
             puts $channel "let positive = x$k / 2"
             puts $channel "let negative = -x$k / 2"
             puts $channel "alter vsearch_positive$k dc = \$&positive"
             puts $channel "alter vsearch_negative$k dc = \$&negative"
         }
         puts $channel "tran 20p 6n 0 100p"
-        foreach k [range 1 $levels] {
+        foreach k [bench::range 1 $levels] {
             puts $channel "meas tran decision$k find v(out$k) at=5.9n"
             puts $channel "if decision$k > $half"
             puts $channel "let x$k = x$k - step"
@@ -93,7 +85,7 @@ proc search {channel label} {
         }
         puts $channel "let step = step / 2"
     }
-    foreach k [range 1 $levels] {
+    foreach k [bench::range 1 $levels] {
         puts $channel "let ${label}$k = 1000 * x$k"
         puts $channel "echo \"${label}$k = \$&${label}$k\""
     }
@@ -105,9 +97,9 @@ proc search_deck {name title codes labels} {
     puts $deck $title
     core $deck [trim_sources [lindex $codes 0]] "vcal cal_drive 0 dc 0"
     puts $deck ".control"
-    puts $deck "save [join [lmap k [range 1 $levels] {string cat v(out$k)}]]"
+    puts $deck "save [join [lmap k [bench::range 1 $levels] {string cat v(out$k)}]]"
     foreach label $labels code_set $codes {
-        foreach i [range 0 89] {
+        foreach i [bench::range 0 89] {
             set code [lindex $code_set [expr {$i / 6}]]
             puts $deck "alter vtrim$i dc = [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
         }
@@ -121,9 +113,9 @@ proc search_deck {name title codes labels} {
 set reset_end 6e-9
 set start_time 10e-9
 set stop 90e-9
-set trim_nodes [lmap i [lreverse [range 0 89]] {string cat trim_digital$i}]
-set therm_nodes [lmap k [lreverse [range 1 $levels]] {string cat out$k}]
-set therm_digital [lmap k [lreverse [range 1 $levels]] {string cat out_digital$k}]
+set trim_nodes [lmap i [lreverse [bench::range 0 89]] {string cat trim_digital$i}]
+set therm_nodes [lmap k [lreverse [bench::range 1 $levels]] {string cat out$k}]
+set therm_digital [lmap k [lreverse [bench::range 1 $levels]] {string cat out_digital$k}]
 set logic "
 vreset reset 0 pwl(0 0 $reset_end 0 [expr {$reset_end + 30e-12}] $vdd)
 vstart start 0 pwl(0 0 $start_time 0 [expr {$start_time + 30e-12}] $vdd [expr {$start_time + 3e-9}] $vdd [expr {$start_time + 3.03e-9}] 0)
@@ -139,10 +131,10 @@ puts $deck "crossclockflash trim search by the engine"
 core $deck $logic ""
 puts $deck ".tran 20p $stop 0 100p"
 puts $deck ".control"
-puts $deck "save v(done) [join [lmap i [range 0 89] {string cat v(trim$i)}]]"
+puts $deck "save v(done) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]]"
 puts $deck "run"
 puts $deck "meas tran done_time when v(done)=$half rise=1"
-foreach i [range 0 89] {
+foreach i [bench::range 0 89] {
     puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$stop - 1e-9}]"
 }
 puts $deck ".endc\n.end"
@@ -164,7 +156,7 @@ proc figure {figures name} {
 if {[figure $engine_figures done_time] > $stop - 4e-9} {
     error "trim: the engine finished at [figure $engine_figures done_time], too late for its run"
 }
-set codes [conversions::trim_codes [lmap i [range 0 89] {figure $engine_figures trim_level$i}] $half]
+set codes [conversions::trim_codes [lmap i [bench::range 0 89] {figure $engine_figures trim_level$i}] $half]
 
 # After trim, with the codes that the engine found.
 search_deck after.sp "crossclockflash trip points after trim" [list $codes] {trimmed}
@@ -176,7 +168,7 @@ set worst_untrimmed 0.0
 set worst_trimmed 0.0
 set margin 64
 set steps {}
-foreach k [range 1 $levels] {
+foreach k [bench::range 1 $levels] {
     set code [lindex $codes [expr {$k - 1}]]
     set margin [expr {min($margin, $code, 63 - $code)}]
     set untrimmed [figure $before_figures untrimmed$k]

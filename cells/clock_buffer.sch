@@ -122,12 +122,12 @@ C {lab_pin.sym} 400 1410 0 0 {name=l21 lab=INGN}
 C {lab_pin.sym} 440 1440 0 1 {name=l22 lab=TAIL}
 C {lab_pin.sym} 440 1410 0 1 {name=l23 lab=VSS}
 T {gm near 9 per mA, steepest edge with its own drain load} 360 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1410 0 0 {name=MTAIL l=0.5u w=10u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1410 0 0 {name=MTAIL l=0.35u w=7u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1380 0 1 {name=l24 lab=TAIL}
 C {lab_pin.sym} 820 1410 0 0 {name=l25 lab=VTAIL}
 C {lab_pin.sym} 860 1440 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 860 1410 0 1 {name=l27 lab=VSS}
-T {800 um at 0.5 um, saturated above 0.16 V at 3 mA} 780 1470 0 0 0.2 0.2 {}
+T {560 um at 0.35 um, a small gate that the servo moves in a few cycles, 36 mV above saturation at ss_cold} 780 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 1410 0 0 {name=RLOADP
 w=2u
 l=2.0u
@@ -180,28 +180,28 @@ C {lab_pin.sym} 840 1860 0 1 {name=l39 lab=CMLN}
 T {same as GATE for equal settling} 780 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 1830 0 0 {name=RBIASG
 w=0.5u
-l=14u
+l=28u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1260 1800 0 1 {name=l40 lab=VMID}
+C {lab_pin.sym} 1260 1800 0 1 {name=l40 lab=VBIAS}
 C {lab_pin.sym} 1260 1860 0 1 {name=l41 lab=GATE}
-T {7.4 k, 11 ns with the coupling cap, the level tilts 40 mV in a half cycle} 1200 1890 0 0 0.2 0.2 {}
+T {14.7 k, the level loop holds the gate mean itself, so a longer time constant only lowers the tilt} 1200 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 1830 0 0 {name=RBIASD
 w=0.5u
-l=14u
+l=28u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1680 1800 0 1 {name=l42 lab=VMID}
+C {lab_pin.sym} 1680 1800 0 1 {name=l42 lab=VBIAS}
 C {lab_pin.sym} 1680 1860 0 1 {name=l43 lab=GATED}
-T {7.4 k, the same as GATE} 1620 1890 0 0 0.2 0.2 {}
+T {14.7 k, the same as GATE} 1620 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 1830 0 0 {name=CWGATE model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2100 1800 0 1 {name=l44 lab=GATE}
 C {lab_pin.sym} 2100 1860 0 1 {name=l45 lab=VSS}
@@ -499,45 +499,60 @@ m=1
 C {lab_pin.sym} 0 7680 0 1 {name=l166 lab=V05}
 C {lab_pin.sym} 0 7740 0 1 {name=l167 lab=VSS}
 T {2.5 k, two units give the input common mode} -60 7770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 7710 0 0 {name=MLVT l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 7710 0 0 {name=MLVT l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 7680 0 1 {name=l168 lab=VGB}
 C {lab_pin.sym} 400 7710 0 0 {name=l169 lab=PTAIL}
 C {lab_pin.sym} 440 7740 0 1 {name=l170 lab=LVT}
 C {lab_pin.sym} 440 7710 0 1 {name=l171 lab=VGB}
-T {40 uA tail slews the gate level at start-up} 360 7770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 7710 0 0 {name=MLVIP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 uA tail, it drives the gates through RBIASG and RBIASD} 360 7770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 7710 0 0 {name=MLVIP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 7680 0 1 {name=l172 lab=LVT}
 C {lab_pin.sym} 820 7710 0 0 {name=l173 lab=LVD}
 C {lab_pin.sym} 860 7740 0 1 {name=l174 lab=LVO}
 C {lab_pin.sym} 860 7710 0 1 {name=l175 lab=VGB}
 T {diode side is the noninverting input} 780 7770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 7710 0 0 {name=MLVIN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 7710 0 0 {name=MLVIN l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 7680 0 1 {name=l176 lab=LVT}
 C {lab_pin.sym} 1240 7710 0 0 {name=l177 lab=V15}
-C {lab_pin.sym} 1280 7740 0 1 {name=l178 lab=VMID}
+C {lab_pin.sym} 1280 7740 0 1 {name=l178 lab=VBIAS}
 C {lab_pin.sym} 1280 7710 0 1 {name=l179 lab=VGB}
 T {matches MLVIP} 1200 7770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 7710 0 0 {name=MLVMD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 7710 0 0 {name=MLVMD l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 7680 0 1 {name=l180 lab=LVO}
 C {lab_pin.sym} 1660 7710 0 0 {name=l181 lab=LVO}
 C {lab_pin.sym} 1700 7740 0 1 {name=l182 lab=VSS}
 C {lab_pin.sym} 1700 7710 0 1 {name=l183 lab=VSS}
 T {mirror load} 1620 7770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 7710 0 0 {name=MLVMO l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 7680 0 1 {name=l184 lab=VMID}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 7710 0 0 {name=MLVMO l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 7680 0 1 {name=l184 lab=VBIAS}
 C {lab_pin.sym} 2080 7710 0 0 {name=l185 lab=LVO}
 C {lab_pin.sym} 2120 7740 0 1 {name=l186 lab=VSS}
 C {lab_pin.sym} 2120 7710 0 1 {name=l187 lab=VSS}
 T {mirror load} 2040 7770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 8130 0 0 {name=CMID
-model=cap_cmim
-w=26u
-l=26u
+C {sg13g2_pr/rppd.sym} 0 8130 0 0 {name=RSENSEG
+w=0.5u
+l=94u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 8100 0 1 {name=l188 lab=VMID}
-C {lab_pin.sym} 0 8160 0 1 {name=l189 lab=VSS}
-T {1 pF, sets the level loop near 30 MHz} -60 8190 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 0 8100 0 1 {name=l188 lab=GATE}
+C {lab_pin.sym} 0 8160 0 1 {name=l189 lab=VMID}
+T {50 k to each gate, VMID is the gate mean that the replica holds, and the clock cancels in it} -60 8190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 8130 0 0 {name=RSENSED
+w=0.5u
+l=94u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 420 8100 0 1 {name=l304 lab=GATED}
+C {lab_pin.sym} 420 8160 0 1 {name=l305 lab=VMID}
+T {as RSENSEG on the other side} 360 8190 0 0 0.2 0.2 {}
 T {STROBE} -40 8820 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 8970 0 0 {name=MSENSE l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 8940 0 1 {name=l190 lab=RAMP}

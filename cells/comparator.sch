@@ -172,49 +172,49 @@ C {lab_pin.sym} 3000 -330 0 1 {name=p109 lab=LATCHN}
 C {lab_pin.sym} 3000 -270 0 1 {name=p110 lab=VSS}
 T {local wire} 3040 -310 0 0 0.2 0.2 {}
 T {BUFFERS} 3600 -900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -750 0 0 {name=MBUFFERP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -750 0 0 {name=MBUFFERP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -720 0 1 {name=p111 lab=DRIVEP}
 C {lab_pin.sym} 3620 -780 0 1 {name=p112 lab=VDD}
 C {lab_pin.sym} 3580 -750 0 0 {name=p113 lab=LATCHP}
 C {lab_pin.sym} 3620 -750 0 1 {name=p114 lab=VDD}
-T {small, the same load in every state} 3690 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -600 0 0 {name=MBUFFERN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um, the same load in every state, fast enough for 800 ps at ss_cold} 3690 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -600 0 0 {name=MBUFFERN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -630 0 1 {name=p115 lab=DRIVEP}
 C {lab_pin.sym} 3620 -570 0 1 {name=p116 lab=VSS}
 C {lab_pin.sym} 3580 -600 0 0 {name=p117 lab=LATCHP}
 C {lab_pin.sym} 3620 -600 0 1 {name=p118 lab=VSS}
 T {as MBUFFERP1} 3690 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -750 0 0 {name=MBUFFERP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -750 0 0 {name=MBUFFERP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -720 0 1 {name=p119 lab=SETB}
 C {lab_pin.sym} 4220 -780 0 1 {name=p120 lab=VDD}
 C {lab_pin.sym} 4180 -750 0 0 {name=p121 lab=DRIVEP}
 C {lab_pin.sym} 4220 -750 0 1 {name=p122 lab=VDD}
-T {drives one NAND} 4290 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -600 0 0 {name=MBUFFERN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives one NAND within the decision time} 4290 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -600 0 0 {name=MBUFFERN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -630 0 1 {name=p123 lab=SETB}
 C {lab_pin.sym} 4220 -570 0 1 {name=p124 lab=VSS}
 C {lab_pin.sym} 4180 -600 0 0 {name=p125 lab=DRIVEP}
 C {lab_pin.sym} 4220 -600 0 1 {name=p126 lab=VSS}
 T {as MBUFFERP2} 4290 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -450 0 0 {name=MBUFFERP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -450 0 0 {name=MBUFFERP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -420 0 1 {name=p127 lab=DRIVEN}
 C {lab_pin.sym} 3620 -480 0 1 {name=p128 lab=VDD}
 C {lab_pin.sym} 3580 -450 0 0 {name=p129 lab=LATCHN}
 C {lab_pin.sym} 3620 -450 0 1 {name=p130 lab=VDD}
 T {as MBUFFERP1} 3690 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MBUFFERN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MBUFFERN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -330 0 1 {name=p131 lab=DRIVEN}
 C {lab_pin.sym} 3620 -270 0 1 {name=p132 lab=VSS}
 C {lab_pin.sym} 3580 -300 0 0 {name=p133 lab=LATCHN}
 C {lab_pin.sym} 3620 -300 0 1 {name=p134 lab=VSS}
 T {as MBUFFERP1} 3690 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -450 0 0 {name=MBUFFERP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -450 0 0 {name=MBUFFERP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -420 0 1 {name=p135 lab=RESETB}
 C {lab_pin.sym} 4220 -480 0 1 {name=p136 lab=VDD}
 C {lab_pin.sym} 4180 -450 0 0 {name=p137 lab=DRIVEN}
 C {lab_pin.sym} 4220 -450 0 1 {name=p138 lab=VDD}
 T {as MBUFFERP2} 4290 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=MBUFFERN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=MBUFFERN4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -330 0 1 {name=p139 lab=RESETB}
 C {lab_pin.sym} 4220 -270 0 1 {name=p140 lab=VSS}
 C {lab_pin.sym} 4180 -300 0 0 {name=p141 lab=DRIVEN}

@@ -65,3 +65,14 @@ The crossed-corner benches, each run once, took 0.3 minutes (headroom_slow_hot),
 Single runs over 20 minutes: each converter segment ran 29 to 30 minutes of analysis time under
 the CI's load, and the calibration deck 14 to 15. The aperture deck at tt ran 26 minutes of
 analysis time before it stopped.
+
+After that run the aperture deck became one transient from the operating point. ``signoff sim``
+of it at the final commit, with three runs on an otherwise idle machine, took 1609 CPU s at tt,
+904 at ss_cold and 1071 at ff_hot (ngspice's analysis time).
+
+We profiled the first 12 ns of ramp segment 0 of the converter at tt, as the clean CI of 0777a52
+wrote it, with ``rusage all`` on an idle machine. Of 103 s of transient analysis, 92.5 s went to
+loading the matrix, 5.2 s to factoring and 1.8 s to solving. The step took 977 accepted and 461
+rejected time points with 5289 iterations. Without the logic's bridges and with the trim codes
+from DC sources it took 938 accepted and 447 rejected points and 97 s. The segment's cost is
+therefore the evaluation of its PSP transistors, about 1,260 of them, 1,185 in the comparators.

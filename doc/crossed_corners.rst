@@ -139,6 +139,9 @@ common mode on VDDCLK, the 180 um follower, the 30 fF hold capacitor and a 1.8 u
 
 Only the gate slope at ss, 105 C, 1.08 V still misses its row, and it stands in
 ``signoff/pending``. The latch reset of the comparator was widened after that run, which adds a
-little load on STROBE. With it ``crossing_fast_cold`` puts STROBE 447 ps after the earliest
-instant (``signoff sim`` at the final commit), 3 ps inside its window, and the other crossed
-benches were not rerun.
+little load on STROBE. With it ``crossing_fast_cold`` put STROBE 447 ps after the earliest instant
+(``signoff sim``), 3 ps inside its window.
+
+With the gate-level loop that senses the gate mean, ``signoff sim`` at the final commit's clock
+buffer gives 447.6 ps and 4.03 V/ns in ``crossing_fast_cold``, 399 ps and 2.52 V/ns in
+``crossing_slow_hot``, and -0.33 mV in ``hold_leak_slow_hot``. ``headroom_slow_hot`` was not rerun.

@@ -127,13 +127,16 @@ belong to the comparator, its trim and the engine, which are not reworked yet; e
      - every bench through ``flash_core``
    * - Gate level settles with a 350 ns time constant at power-up
      - major
-     - Faster gate-level loop, calibration only after the level has settled
-     - ``startup`` (settling time to 1 mV at every corner)
+     - Faster gate-level loop that senses the gate mean and drives the bias resistors,
+       calibration only after the level has settled
+     - ``startup`` (settling time to 1 mV at every corner, with stand-in loads listed in
+       ``signoff/pending``)
    * - Aperture bench divides by the input slope at the wrong instant and probes no range end
      - major
      - Phases at -0.15, +0.05 and +0.25 V, each phase's sensitivity from a run with the input
        delayed by 2 ps
-     - ``aperture``, and the planted fault on the gate-level replica
+     - ``aperture`` (met at tt and ff_hot, not at ss_cold), the planted fault on the gate-level
+       replica written but not wired until the row is met at every corner
    * - Hold droop once the window is centred at ff_hot
      - major
      - Droop limit of 1 mV before STROBE at ff_hot and at 105 C with 1.08 V, met by a 30 fF hold

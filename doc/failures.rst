@@ -141,6 +141,18 @@ STROBE ended late at ss_cold
   instant at ss_cold, and a ramp capacitor of 1.8 um square instead of 2.5 um brings the window to
   279 to 431 ps (``crossing`` at ss_cold and ff_hot).
 
+Gate level settled slowly from the operating point
+  From the plain operating point the gate mean came within 1 mV only after 54 to 62 ns (short
+  decks of the whole core, schematic). The bench clock starts with an offset on the input coupling,
+  and the tail current rises about 5 % when the pair starts to switch, so the CML common mode falls
+  20 to 45 mV and the servo took 15 to 20 ns to bring it back. GATE followed the level only through
+  7.4 k and the coupling capacitor, 11 ns outside any loop. The level loop now senses the mean of
+  GATE and GATED through two 50 k resistors and drives the bias resistors from its own output, so
+  that time constant sits inside the loop. Bias resistors of 14.7 k keep the edge slope, and a
+  560 um tail at 0.35 um with half the gate lets the servo settle in a few cycles. The gate mean
+  now comes within 1 mV in 22 to 32 ns, the sampling instant moves less than 0.2 ps a cycle after
+  16 to 20 ns, and ``startup`` reads 66 to 82 ns instead of 170 to 174 ns.
+
 Crossing bench read an unsettled gate
   The bench read the gate mean at 9 and 23 ns, before the coupling had settled. It now reads the
   edge at 39 ns, and takes the thresholds from replicas of the switch's own finger width, since
@@ -169,6 +181,16 @@ The aperture deck never finished at ss_cold
   point. The thresholds now come from replica gates that climb in stairs within a transient, the
   inputs start apart and blend into the sine over 2 ns, and a missing level, instant or edge stops
   the deck.
+
+The aperture deck's forced start collapsed the swing servo
+  The deck held the CML outputs by ``.ic`` at averages read in a 10 ns run from the operating
+  point, 0.40 V at tt against 0.86 V once settled. The swing servo's output then fell to 0.05 V,
+  GATE stopped swinging for about 16 cycles and the front end took about 60 ns to recover. The
+  instants that set the input phases came from the third cycle, about 0.2 ns early, so the delay
+  window fell on STROBE edges and the deck stopped at every corner in the clean CI of 0777a52. The
+  deck now runs one transient from the plain operating point, halts after a settling time, reads
+  the thresholds, the instants and the STROBE phase there, sets each input's level and phase by
+  altering three DC sources, and resumes.
 
 hold_leak read the wrong STROBE
   ``from=sample_time`` named a vector instead of passing its value. The deck now passes ``$&``.
@@ -283,6 +305,13 @@ Decision at ss_cold past 800 ps with the new CML stage
 
   A 1.5 um latch PMOS with the 1.4 um latch reset gave 833 ps. The latch reset is now 2 um and the
   first-stage reset 1 um, 13 ps inside the limit. The comparator's rework is the next step.
+
+Decision at ss_cold past 800 ps with the reworked clock buffer
+  With the gate-level loop that senses the gate mean, comparator 1 decided in 804 ps (rising) and
+  760 ps (falling) at ss_cold (``signoff sim`` of ``decision``). Its buffer inverters between the
+  latch and the NAND latch were of the smallest width. At 1 um and 0.6 um they decide in 787 and
+  779 ps. A STROBE driver half as wide again gave 754 ps rising but 848 ps falling, and the two
+  together 842 ps, so the driver stayed as it was.
 
 Trim search stopped at ff_hot
   In the same CI the trim search before trim stopped at ff_hot with mismatch sample 2 on

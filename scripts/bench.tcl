@@ -1,5 +1,13 @@
 namespace eval bench {}
 
+proc bench::range {from to} {
+    set result {}
+    for {set i $from} {$i <= $to} {incr i} {
+        lappend result $i
+    }
+    return $result
+}
+
 proc bench::environment {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
         error "bench: SIGNOFF_$name is not set; run this through signoff"

@@ -19,6 +19,8 @@ The main figure is endpoint-fit code transitions within 0.35 LSB after trim.
 
 The gate mid level is set by a replica of the switch whose source sits at the input common mode
 (0.05 V, made from VGB), so the crossing window lies in the middle of the gate edge at every corner.
+The level loop senses the mean of GATE and GATED and drives their bias resistors, so the gates
+settle within 22 to 32 ns of the operating point.
 STROBE comes from a replica of the switch on GATE that releases a ramp from VGB, so no clock-rate
 current flows in VRT or VRB.
 
@@ -52,20 +54,32 @@ seeds. Nothing is extracted from a layout yet, and the real-number model is not 
 | Follower headroom at the top of the range (headroom) | at least 0 mV | 199 mV | 54 mV | 358 mV |
 | Bus time constant with the bank (headroom) | at most 45 ps | 41.9 ps | 42.0 ps | 37.0 ps |
 
-The aperture deck now starts with the CML outputs at their clocked averages and reads its 2 ps
-delay inside the same run. With the new CML stage it stopped at every corner on its own check,
-because STROBE edges inside its delay window fell up to 0.5 ns from the phase that its instant run
-had found, which was not traced. On the clock buffer of commit ff23095 `signoff sim` of the same
-deck read 30.8, 31.1 and 22.1 ps, and a short deck of the new CML stage moves every crossing under
-1 ps per 100 mV.
+Since that run the gate-level loop senses the gate mean, the CML tail is 560 um at 0.35 um, the
+aperture deck runs one transient from the operating point, and the comparator's buffer inverters
+are 1 um and 0.6 um wide. `signoff sim` of single benches at the final commit's schematics gives
+the figures below. The servo, crossing, startup and hold_leak runs and the sampler at tt came
+before the buffer change, which loads nothing in the front end.
 
-After that run the comparator's latch reset went from 1 um to 2 um, because comparator 1 decided
-in 808 ps at ss_cold there (`doc/failures.rst`). At the final commit `signoff sim` of `decision`
-reads 787 ps at ss_cold (with the same netlists in a copy of the tree), 568 ps at tt and 580 ps at
-ff_hot, `trim` runs at every corner and sample with a trim range of 17 to 23 codes, and `crossing`
-puts STROBE 341 to 438 ps after the instant at ss_cold and 447 ps at ff, -40 C, 1.32 V
-(`crossing_fast_cold`). The converter, sampler, servo, hold_leak, startup and aperture were not
-rerun after that change, and no whole CI ran on the final commit.
+| Figure (bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Sampling instant shift for a 100 mV VDDCLK step (aperture) | 2.00 ps | 4.29 ps | 2.03 ps |
+| Peak shift during the step (aperture) | 76 ps | 56 ps | 73 ps |
+| Inverter chain on the same step (aperture) | 41.1 ps | 75.6 ps | 25.0 ps |
+| Swing servo phase margin (servo) | 79.5 | 76.6 | 81.7 |
+| Gate-level loop phase margin (servo) | 81.8 | 75.7 | 86.8 |
+| Swing change for the VDDCLK step (servo) | 0.06 % | 0.25 % | 0.32 % |
+| CML tail margin (servo) | 82 mV | 36 mV | 112 mV |
+| Least gate slope over the crossing window (crossing) | 3.37 V/ns | 3.53 V/ns | 3.25 V/ns |
+| STROBE after the sampling instant (crossing) | 303 to 409 ps | 340 to 439 ps | 283 to 399 ps |
+| Gate level within 1 mV after power-up (startup) | 66 ns | 82 ns | 76 ns |
+| Held value against a flat input before STROBE (hold_leak) | -0.33 mV | -0.45 mV | +0.03 mV |
+| SFDR at 242 and 55 MHz (sampler) | 46.0 and 52.5 dB | not rerun | 46.2 and 53.6 dB |
+| Comparator decision at 12.5 mV (decision) | not rerun | 787 ps | not rerun |
+
+At the crossed corners `crossing_fast_cold` puts STROBE 447.6 ps after the instant with a least
+slope of 4.03 V/ns, `crossing_slow_hot` 399 ps with 2.52 V/ns, and `hold_leak_slow_hot` reads
+-0.33 mV. The aperture row is met at tt and ff_hot but not at ss_cold, where the bottom of the
+range still drifts after the step.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
