@@ -2,7 +2,7 @@ CPU time
 ========
 
 The table gives the CPU minutes of each bench and corner in the whole ``.ci/run`` on a clean clone
-of commit 0777a52 on 8 cores, read from each run's ``cpu_s``. That run took 65.7 minutes. For the
+of commit b843719 on 8 cores, read from each run's ``cpu_s``. That run took 69.4 minutes. For the
 converter and trim (Tcl command benches) ``cpu_s`` is the kernel's count of CPU used by their
 ngspice processes. For the decks it is ngspice's total analysis time, which under the CI's load
 follows the wall time, so the deck figures read high against their CPU.
@@ -15,60 +15,56 @@ follows the wall time, so the deck figures read high against their CPU.
      - ss_cold
      - ff_hot
    * - converter
-     - 65.7
-     - 63.8
-     - 66.6
+     - 72.9
+     - 67.0
+     - 69.5
    * - trim, samples 1 and 2
-     - 12.8, 14.1
-     - 11.7, 11.9
-     - 14.3, failed
+     - 15.1, 15.4
+     - 12.8, 12.6
+     - 16.1, 15.7
    * - sampler
-     - 18.6
-     - 24.1
-     - 29.3
+     - 19.0
+     - 22.7
+     - 28.3
    * - aperture
-     - stopped after 25.9
-     - stopped after 11.2
-     - stopped after 12.5
+     - 35.9
+     - 16.9
+     - 22.2, stopped on its own check
    * - decision
-     - 19.4
-     - 17.2
-     - 19.3
+     - 20.6
+     - 19.2
+     - 18.0
    * - crossing
-     - 11.0
-     - 10.6
-     - 11.2
+     - 9.1
+     - 8.9
+     - 8.6
    * - servo
-     - 5.2
-     - 4.9
-     - 6.0
+     - 5.9
+     - 5.6
+     - 5.3
    * - hold_leak
-     - 4.3
-     - 4.0
-     - 4.4
+     - 3.6
+     - 3.0
+     - 3.1
    * - startup
-     - 3.4
-     - 2.6
-     - 2.7
+     - 2.4
+     - 2.2
+     - 2.5
    * - headroom
-     - 0.6
-     - 0.5
+     - 0.9
+     - 1.0
      - 0.4
 
-The trim run at ff_hot with sample 2 stopped on a ``timestep too small`` in its search before
-trim, and the aperture deck stopped at every corner on its own check of the STROBE phase, so
-their figures are the time until they stopped (analysis time for the aperture deck).
+The aperture deck at ff_hot ran to its end and then stopped without figures, because its own check
+found the held value of the +0.05 V input drifting 0.38 ps over the ten samples before a step,
+against 0.3 ps.
 
-The crossed-corner benches, each run once, took 0.3 minutes (headroom_slow_hot), 2.5 minutes
-(hold_leak_slow_hot), 6.8 minutes (crossing_slow_hot) and 7.1 minutes (crossing_fast_cold).
+The crossed-corner benches, each run once, took 0.3 minutes (headroom_slow_hot), 2.6 minutes
+(hold_leak_slow_hot), 7.2 minutes (crossing_slow_hot) and 8.5 minutes (crossing_fast_cold).
 
-Single runs over 20 minutes: each converter segment ran 29 to 30 minutes of analysis time under
-the CI's load, and the calibration deck 14 to 15. The aperture deck at tt ran 26 minutes of
-analysis time before it stopped.
-
-After that run the aperture deck became one transient from the operating point. ``signoff sim``
-of it at the final commit, with three runs on an otherwise idle machine, took 1609 CPU s at tt,
-904 at ss_cold and 1071 at ff_hot (ngspice's analysis time).
+Single runs over 20 minutes: each converter segment ran 24 to 32 minutes of analysis time under
+the CI's load, the aperture deck 36 minutes at tt and 22 at ff_hot, the sampler 23 and 28 minutes
+at ss_cold and ff_hot, and the decision deck 21 minutes at tt.
 
 We profiled the first 12 ns of ramp segment 0 of the converter at tt, as the clean CI of 0777a52
 wrote it, with ``rusage all`` on an idle machine. Of 103 s of transient analysis, 92.5 s went to

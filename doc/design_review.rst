@@ -135,8 +135,9 @@ belong to the comparator, its trim and the engine, which are not reworked yet; e
      - major
      - Phases at -0.15, +0.05 and +0.25 V, each phase's sensitivity from a run with the input
        delayed by 2 ps
-     - ``aperture`` (met at tt and ff_hot, not at ss_cold), the planted fault on the gate-level
-       replica written but not wired until the row is met at every corner
+     - ``aperture`` (met at tt, missed at ss_cold, stopped by its own drift check at ff_hot in the
+       clean CI of b843719), the planted fault on the gate-level replica written but not wired
+       until the row is met at every corner
    * - Hold droop once the window is centred at ff_hot
      - major
      - Droop limit of 1 mV before STROBE at ff_hot and at 105 C with 1.08 V, met by a 30 fF hold

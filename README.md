@@ -27,59 +27,42 @@ current flows in VRT or VRB.
 ## Results
 
 Every figure below comes from the schematic netlists of the cells, with estimated wire loads, in
-the whole `.ci/run` on a clean clone of commit 0777a52 with an empty HOME (`signoff run` of
-`signoff/crossclockflash.toml`). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and
-ff_hot (1.32 V, 105 C). The converter and trim runs use the kit's mismatch libraries with fixed
-seeds. Nothing is extracted from a layout yet, and the real-number model is not built.
+the whole `.ci/run` on a clean clone of commit b843719 with an empty HOME (`signoff run` of
+`signoff/crossclockflash.toml`), which took 69.4 minutes on 8 cores. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter and trim runs use the
+kit's mismatch libraries with fixed seeds. Nothing is extracted from a layout yet, and the
+real-number model is not built.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Distinct codes (converter) | at least 16 | 16 | 16 | 16 |
-| Largest transition error, endpoint fit (converter) | at most 0.35 LSB | 0.194 LSB | 0.147 LSB | 0.127 LSB |
-| Ramp step (converter) | at most 0.1 LSB | 0.091 LSB | 0.089 LSB | 0.090 LSB |
-| Power, 500 MS/s (converter) | at most 15 mW at tt | 11.74 mW | 8.76 mW | 15.17 mW |
+| Largest transition error, endpoint fit (converter) | at most 0.35 LSB | 0.154 LSB | 0.213 LSB | 0.126 LSB |
+| Ramp step (converter) | at most 0.1 LSB | 0.090 LSB | 0.090 LSB | 0.090 LSB |
+| Power, 500 MS/s (converter) | at most 15 mW at tt | 11.93 mW | 8.88 mW | 15.25 mW |
 | Overlap conversions that differ between segments (converter) | none | 0 | 0 | 0 |
-| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | no figure, see below | no figure | no figure |
-| Swing servo phase margin (servo) | at least 60 degrees | 81.6 | 78.9 | 83.7 |
-| Gate-level loop phase margin (servo) | at least 60 degrees | 121.2 | 103.1 | 113.8 |
-| Swing change for the VDDCLK step (servo) | at most 0.5 % | 0.064 % | 0.240 % | 0.220 % |
-| CML tail margin at the corner's VDDCLK (servo) | at least 0 mV | 84.1 mV | 38.6 mV | 112.5 mV |
-| SFDR, 242 MHz, 0.8 Vpp differential (sampler) | at least 40 dB | 45.4 dB | 44.6 dB | 45.8 dB |
-| SFDR, 55 MHz (sampler) | at least 40 dB | 52.2 dB | 56.3 dB | 53.3 dB |
-| Least gate slope over the crossing window (crossing) | at least 3.8 V/ns | 3.38 V/ns | 3.55 V/ns | 3.25 V/ns |
-| STROBE after the sampling instant (crossing) | 250 to 450 ps | 298 to 404 ps | 334 to 431 ps | 279 to 395 ps |
-| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 556 ps | 808 ps, see below | 552 ps |
-| Held value against a flat input before STROBE (hold_leak) | within 1 mV | -0.35 mV | -0.55 mV | +0.01 mV |
-| Gate level within 1 mV after power-up (startup) | at most 200 ns | 170 ns | 174 ns | 174 ns |
-| Follower headroom at the top of the range (headroom) | at least 0 mV | 199 mV | 54 mV | 358 mV |
-| Bus time constant with the bank (headroom) | at most 45 ps | 41.9 ps | 42.0 ps | 37.0 ps |
+| Gate level drift before CAL_START (converter) | at most 1 mV | 0.32 mV | 0.14 mV | 23.7 mV |
+| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 1.87 ps | 4.06 ps | no figure, see below |
+| Swing servo phase margin (servo) | at least 60 degrees | 79.5 | 76.6 | 81.7 |
+| Gate-level loop phase margin (servo) | at least 60 degrees | 81.8 | 75.7 | 86.8 |
+| Swing change for the VDDCLK step (servo) | at most 0.5 % | 0.063 % | 0.250 % | 0.320 % |
+| CML tail margin at the corner's VDDCLK (servo) | at least 0 mV | 82.2 mV | 36.0 mV | 111.8 mV |
+| SFDR, 242 MHz, 0.8 Vpp differential (sampler) | at least 40 dB | 46.0 dB | 45.6 dB | 46.2 dB |
+| SFDR, 55 MHz (sampler) | at least 40 dB | 52.6 dB | 56.8 dB | 53.6 dB |
+| Least gate slope over the crossing window (crossing) | at least 3.8 V/ns | 3.37 V/ns | 3.53 V/ns | 3.25 V/ns |
+| STROBE after the sampling instant (crossing) | 250 to 450 ps | 303 to 409 ps | 340 to 439 ps | 283 to 399 ps |
+| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 591 ps | 787 ps | 607 ps |
+| Held value against a flat input before STROBE (hold_leak) | within 1 mV | -0.33 mV | -0.44 mV | +0.03 mV |
+| Gate level within 1 mV after power-up (startup) | at most 200 ns | 66 ns | 82 ns | 76 ns |
+| Follower headroom at the top of the range (headroom) | at least 0 mV | 200 mV | 54 mV | 359 mV |
+| Bus time constant with the bank (headroom) | at most 45 ps | 42.0 ps | 42.0 ps | 37.1 ps |
+| Offset after trim, samples 1 and 2 (trim) | at most 4 mV | 5.25, 5.25 mV | 9.25, 7.75 mV | 6.75, 6.25 mV |
 
-Since that run the gate-level loop senses the gate mean, the CML tail is 560 um at 0.35 um, the
-aperture deck runs one transient from the operating point, and the comparator's buffer inverters
-are 1 um and 0.6 um wide. `signoff sim` of single benches at the final commit's schematics gives
-the figures below. The servo, crossing, startup and hold_leak runs and the sampler at tt came
-before the buffer change, which loads nothing in the front end.
-
-| Figure (bench) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Sampling instant shift for a 100 mV VDDCLK step (aperture) | 2.00 ps | 4.29 ps | 2.03 ps |
-| Peak shift during the step (aperture) | 76 ps | 56 ps | 73 ps |
-| Inverter chain on the same step (aperture) | 41.1 ps | 75.6 ps | 25.0 ps |
-| Swing servo phase margin (servo) | 79.5 | 76.6 | 81.7 |
-| Gate-level loop phase margin (servo) | 81.8 | 75.7 | 86.8 |
-| Swing change for the VDDCLK step (servo) | 0.06 % | 0.25 % | 0.32 % |
-| CML tail margin (servo) | 82 mV | 36 mV | 112 mV |
-| Least gate slope over the crossing window (crossing) | 3.37 V/ns | 3.53 V/ns | 3.25 V/ns |
-| STROBE after the sampling instant (crossing) | 303 to 409 ps | 340 to 439 ps | 283 to 399 ps |
-| Gate level within 1 mV after power-up (startup) | 66 ns | 82 ns | 76 ns |
-| Held value against a flat input before STROBE (hold_leak) | -0.33 mV | -0.45 mV | +0.03 mV |
-| SFDR at 242 and 55 MHz (sampler) | 46.0 and 52.5 dB | not rerun | 46.2 and 53.6 dB |
-| Comparator decision at 12.5 mV (decision) | not rerun | 787 ps | not rerun |
-
-At the crossed corners `crossing_fast_cold` puts STROBE 447.6 ps after the instant with a least
-slope of 4.03 V/ns, `crossing_slow_hot` 399 ps with 2.52 V/ns, and `hold_leak_slow_hot` reads
--0.33 mV. The aperture row is met at tt and ff_hot but not at ss_cold, where the bottom of the
-range still drifts after the step.
+At ff_hot the aperture deck ran to its end and stopped without figures, because its own check
+found the held value of the +0.05 V input drifting 0.38 ps over the ten samples before a step,
+against 0.3 ps. With the comparator's earlier buffer inverters `signoff sim` of the same deck read
+2.03 ps there. At the crossed corners `crossing_fast_cold` puts STROBE 447.7 ps after the instant
+with a least slope of 4.03 V/ns, `crossing_slow_hot` 399 ps with 2.52 V/ns, and
+`hold_leak_slow_hot` reads -0.33 mV.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
