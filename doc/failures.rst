@@ -328,6 +328,14 @@ Gate level still moving at CAL_START
   time constant of about 18 ns. With CAL_START at 20 ns the level still moved 7 mV in the cycles
   before it. CAL_START now comes at 50 ns, where the drift is 1.9 mV, still above 1 mV.
 
+Gate drift at ff_hot came from the time step
+  With the faster gate-level loop the converter still read 23.7 mV of gate drift before CAL_START at
+  ff_hot (clean CI of b843719), against 0.32 and 0.14 mV at tt and ss_cold. The peak of GATE in its
+  calibration run carried a spike of up to 370 mV before each fall, of a height that alternated from
+  cycle to cycle. The same deck cut at 52 ns with a 5 ps step limit instead of 100 ps shows no spike
+  and reads 0.087 mV. The step limit is not changed yet, since it sets the converter's CPU time and
+  needs a recorded comparison first.
+
 Transition at a segment join
   Transition 5 fell 4.6 mV from the -175 mV split, and one segment read 5, 4, 5 in its first
   cycles. Segments now overlap, and the overlap's codes are compared in every run.
