@@ -145,7 +145,7 @@ if {[figure $figures done_time] > $calibration_stop - 4e-9} {
 }
 set codes [conversions::trim_codes [lmap i [bench::range 0 89] {figure $figures trim_level$i}] $half]
 
-# The gate level starts from the operating point with the clock stopped and takes about twenty
+# The gate level starts from the operating point with the clock stopped and takes up to sixteen
 # cycles to settle under the running clock, so CAL_START waits 25 cycles, and the run prints the
 # level's spread over the last four cycles before it and its move until the end of the run.
 set table [gate_table [file join $directory calibration.txt]]
