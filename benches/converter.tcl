@@ -40,18 +40,7 @@ proc core {channel input logic} {
     puts $channel ".include [file join $root spice comparator_bank.spice]"
     puts $channel ".include [file join $root spice flash_core.spice]"
     puts $channel "
-vdd vdd 0 $vdd
-vddclk vddclk 0 $vddclk
-vgb vgb_source 0 1.5
-vrt vrt_source 0 0.25
-vrb vrb_source 0 -0.15
-rgb vgb_source vgb 10
-rrt vrt_source vrt 10
-rrb vrb_source vrb 10
-vckp ckp_source 0 sin(0.6 0.5 500meg 0 0 0)
-vckn ckn_source 0 sin(0.6 -0.5 500meg 0 0 0)
-rckp ckp_source ckp 50
-rckn ckn_source ckn 50
+[bench::feed $vdd $vddclk]
 $input
 rinp inp_source inp 50
 rinn inn_source inn 50
@@ -71,6 +60,7 @@ xcore vdd vddclk 0 vgb vrt vrb inp inn ckp ckn cal
         puts $channel "rcode$bit code_drive$bit d$bit 1k"
         puts $channel "xload_code$bit d$bit 0 cparasitic c=5f"
     }
+    set fault_digital [lmap i [lreverse [bench::range 0 14]] {string cat fault_digital$i}]
     set trim_digital [lmap i [lreverse [bench::range 0 89]] {string cat trim_digital$i}]
     set therm_digital [lmap k [lreverse [bench::range 1 15]] {string cat therm_digital$k}]
     set code_digital [lmap bit [lreverse [bench::range 0 3]] {string cat code_digital$bit}]
@@ -80,9 +70,9 @@ vreset reset 0 $reset
 vstart start 0 $start
 ainputs \[clkout reset start [lmap k [lreverse [bench::range 1 15]] {string cat therm$k}]\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
 .model logic_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
-alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $trim_digital $code_digital\] logic
+alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $fault_digital $trim_digital $code_digital\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\" $arguments\] delay=10p
-aoutputs \[done_digital cal_digital $trim_digital $code_digital\] \[done cal_drive [lmap node $trim_digital {string map {trim_digital trim_drive} $node}] [lmap node $code_digital {string map {code_digital code_drive} $node}]\] logic_out
+aoutputs \[done_digital cal_digital $fault_digital $trim_digital $code_digital\] \[done cal_drive [lmap node $fault_digital {string map {fault_digital fault} $node}] [lmap node $trim_digital {string map {trim_digital trim_drive} $node}] [lmap node $code_digital {string map {code_digital code_drive} $node}]\] logic_out
 .model logic_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p"
 }
 
@@ -126,7 +116,7 @@ core $deck "vinp inp_source 0 $positive\nvinn inn_source 0 $negative" [list $res
 puts $deck ".options interp
 .tran 20p $calibration_stop 0 100p
 .control
-save v(done) v(xcore.gate) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]]
+save v(done) v(xcore.gate) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]] [join [lmap i [bench::range 0 14] {string cat v(fault$i)}]]
 run
 set wr_singlescale
 set wr_vecnames
@@ -134,6 +124,9 @@ wrdata calibration.txt v(xcore.gate)
 meas tran done_time when v(done)=$half rise=1"
 foreach i [bench::range 0 89] {
     puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$calibration_stop - 1e-9}]"
+}
+foreach i [bench::range 0 14] {
+    puts $deck "meas tran fault_level$i find v(fault$i) at=[expr {$calibration_stop - 1e-9}]"
 }
 puts $deck "rusage time\n.endc\n.end"
 close $deck
@@ -144,6 +137,10 @@ if {[figure $figures done_time] > $calibration_stop - 4e-9} {
     error "converter: calibration ended at [figure $figures done_time], too late for its run"
 }
 set codes [conversions::trim_codes [lmap i [bench::range 0 89] {figure $figures trim_level$i}] $half]
+set flagged [conversions::faults [lmap i [bench::range 0 14] {figure $figures fault_level$i}] $half]
+if {[llength $flagged] > 0} {
+    error "converter: the calibration set FAULT for comparators [join $flagged {, }]"
+}
 
 # The gate level starts from the operating point with the clock stopped and takes up to sixteen
 # cycles to settle under the running clock, so CAL_START waits 25 cycles, and the run prints the

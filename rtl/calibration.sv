@@ -14,6 +14,7 @@ module calibration #(
   input  logic [COMPARATORS-1:0]        decision,
   output logic                          cal,
   output logic                          done,
+  output logic [COMPARATORS-1:0]        fault,
   output logic [COMPARATORS*BITS-1:0]   trim
 );
 
@@ -28,6 +29,29 @@ module calibration #(
   logic [$clog2(HOLD+1)-1:0]      hold_count;
   logic [1:0]                     votes [COMPARATORS];
   logic [BITS-1:0]                code [COMPARATORS];
+  logic                           reset_line_n;
+  logic                           start_high;
+  logic                           start_previous;
+  logic [COMPARATORS-1:0]         high;
+  logic [COMPARATORS-1:0]         unknown;
+  logic [COMPARATORS-1:0]         unknown_seen;
+
+  // RESET
+  // A reset set low at time zero before the flops wait gives them no falling edge in simulation.
+  // always_comb runs once at time zero after they wait, so its copy of the reset makes that edge.
+  always_comb reset_line_n = reset_n;
+
+  // INPUTS
+  // An unknown decision or start reads as low, so it never reaches a code or the state, and an
+  // unknown decision is kept for the FAULT word. In synthesis the reads are the inputs themselves
+  // and the unknown check is zero.
+  always_comb begin
+    start_high = start === 1'b1;
+    for (int k = 0; k < COMPARATORS; k++) begin
+      high[k]    = decision[k] === 1'b1;
+      unknown[k] = decision[k] !== 1'b0 && decision[k] !== 1'b1;
+    end
+  end
 
   // TRIM BUS
   always_comb begin
@@ -35,27 +59,38 @@ module calibration #(
       trim[k*BITS +: BITS] = code[k];
   end
 
+  // START DETECTOR
+  // The detector resets to high, so a CAL_START held high through reset starts nothing.
+  always_ff @(posedge clock or negedge reset_line_n) begin
+    if (!reset_line_n) start_previous <= 1'b1;
+    else               start_previous <= start_high;
+  end
+
   // SEARCH
-  always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n) begin
-      state      <= IDLE;
-      cal        <= 1'b0;
-      done       <= 1'b0;
-      bit_index  <= '0;
-      phase      <= '0;
-      hold_count <= '0;
+  always_ff @(posedge clock or negedge reset_line_n) begin
+    if (!reset_line_n) begin
+      state        <= IDLE;
+      cal          <= 1'b0;
+      done         <= 1'b0;
+      fault        <= '0;
+      unknown_seen <= '0;
+      bit_index    <= '0;
+      phase        <= '0;
+      hold_count   <= '0;
       for (int k = 0; k < COMPARATORS; k++) begin
         code[k]  <= BITS'(1) << (BITS - 1);
         votes[k] <= '0;
       end
     end else begin
       case (state)
-        IDLE: if (start) begin
-          state     <= SEARCH;
-          cal       <= 1'b1;
-          done      <= 1'b0;
-          bit_index <= $clog2(BITS)'(BITS - 1);
-          phase     <= '0;
+        IDLE: if (start_high && !start_previous) begin
+          state        <= SEARCH;
+          cal          <= 1'b1;
+          done         <= 1'b0;
+          fault        <= '0;
+          unknown_seen <= '0;
+          bit_index    <= $clog2(BITS)'(BITS - 1);
+          phase        <= '0;
           for (int k = 0; k < COMPARATORS; k++) begin
             code[k]  <= BITS'(1) << (BITS - 1);
             votes[k] <= '0;
@@ -69,15 +104,16 @@ module calibration #(
 
         SEARCH: begin
           if (phase >= SETTLE) begin
+            unknown_seen <= unknown_seen | unknown;
             for (int k = 0; k < COMPARATORS; k++)
-              votes[k] <= votes[k] + 2'(decision[k]);
+              votes[k] <= votes[k] + 2'(high[k]);
           end
 
           if (phase == STEP - 1) begin
             phase <= '0;
             // A comparator that still reads high at zero input sits below its threshold, so the bit stays set.
             for (int k = 0; k < COMPARATORS; k++) begin
-              code[k][bit_index] <= (votes[k] + 2'(decision[k])) >= 2'd2;
+              code[k][bit_index] <= (votes[k] + 2'(high[k])) >= 2'd2;
               if (bit_index != 0)
                 code[k][bit_index - 1] <= 1'b1;
               votes[k] <= '0;
@@ -93,11 +129,14 @@ module calibration #(
           end
         end
 
+        // A code at either end of its range may have run out of trim, so it is flagged with DONE.
         FINISH: begin
           if (hold_count == HOLD) begin
             state <= IDLE;
             cal   <= 1'b0;
             done  <= 1'b1;
+            for (int k = 0; k < COMPARATORS; k++)
+              fault[k] <= unknown_seen[k] || code[k] == '0 || code[k] == '1;
           end else begin
             hold_count <= hold_count + 1'b1;
           end

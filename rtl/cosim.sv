@@ -1,14 +1,18 @@
-// Converter logic with one input vector and the outputs in 32-bit words for ngspice's d_cosim.
+// Converter logic with one input vector and the outputs in words of at most 32 bits for ngspice's d_cosim.
 `timescale 1ps/1ps
 module cosim (
   input  logic [17:0] inputs,   // {CLKOUT, RST_N, CAL_START, THERM[15:1]}
-  output logic [31:0] word2,    // {DONE, CAL, TRIM[89:60]}
+  output logic [14:0] word3,    // {DONE, CAL, FAULT[14:2]}
+  output logic [31:0] word2,    // {FAULT[1:0], TRIM[89:60]}
   output logic [31:0] word1,    // TRIM[59:28]
   output logic [31:0] word0     // {TRIM[27:0], D[3:0]}
 );
 
+  logic [17:0] copied;
+  logic [14:0] thermometer;
   logic        cal;
   logic        done;
+  logic [14:0] fault;
   logic [89:0] trim;
   logic [3:0]  code;
   logic        restore;
@@ -20,6 +24,17 @@ module cosim (
     restore = $value$plusargs("trim=%h", stored);
   end
 
+  // A reset set low at time zero before any flop waits makes no falling edge on the port. The
+  // engine copies its own reset for that, and the encoder takes this copy.
+  always_comb copied = inputs;
+
+  // An unknown comparator bit reaches the encoder as a zero, so D stays known. The engine sees
+  // the bit as it is and reports it in FAULT during a calibration.
+  always_comb begin
+    for (int k = 0; k < 15; k++)
+      thermometer[k] = copied[k] === 1'b1;
+  end
+
   calibration engine (
     .clock    (inputs[17]),
     .reset_n  (inputs[16]),
@@ -29,17 +44,19 @@ module cosim (
     .decision (inputs[14:0]),
     .cal      (cal),
     .done     (done),
+    .fault    (fault),
     .trim     (trim)
   );
 
   encoder output_encoder (
     .clock       (inputs[17]),
-    .reset_n     (inputs[16]),
-    .thermometer (inputs[14:0]),
+    .reset_n     (copied[16]),
+    .thermometer (thermometer),
     .code        (code)
   );
 
-  // ngspice's Icarus bridge passes one 32-bit word a port, so the 96 output bits are split into three ports.
-  assign {word2, word1, word0} = {done, cal, trim, code};
+  // ngspice's Icarus bridge passes at most 32 bits a port and joins the output ports in their order,
+  // most significant bit first, so the 111 output bits are split into four ports.
+  assign {word3, word2, word1, word0} = {done, cal, fault, trim, code};
 
 endmodule

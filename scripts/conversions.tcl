@@ -202,6 +202,25 @@ proc conversions::trim_codes {levels threshold} {
     return $codes
 }
 
+# Comparators whose FAULT bit is set, from the levels of FAULT[0] to FAULT[14].
+proc conversions::faults {levels threshold} {
+    if {[llength $levels] != 15} {
+        error "conversions: [llength $levels] fault levels, not 15"
+    }
+    set result {}
+    set k 0
+    foreach level $levels {
+        incr k
+        if {![string is double -strict $level] || $level != $level} {
+            error "conversions: fault level is no number: $level"
+        }
+        if {$level > $threshold} {
+            lappend result $k
+        }
+    }
+    return $result
+}
+
 # TRIM[89:0] as hexadecimal digits, most significant first, for the logic's +trim restore.
 proc conversions::trim_hex {codes} {
     if {[llength $codes] != 15} {

@@ -185,6 +185,30 @@ test trim-codes-garbled {a level that is no number fails} -body {
     conversions::trim_codes [lreplace [lrepeat 90 0.0] 7 7 high] 0.6
 } -returnCodes error -match glob -result {*no number*}
 
+test faults-known {FAULT[0] belongs to comparator 1 and FAULT[14] to comparator 15} -body {
+    set levels [lrepeat 15 0.0]
+    lset levels 0 1.2
+    lset levels 13 1.2
+    lset levels 14 0.7
+    conversions::faults $levels 0.6
+} -result {1 14 15}
+
+test faults-clear {levels all low flag no comparator} -body {
+    conversions::faults [lrepeat 15 0.01] 0.6
+} -result {}
+
+test faults-count {a missing level fails} -body {
+    conversions::faults [lrepeat 14 0.0] 0.6
+} -returnCodes error -match glob -result {*not 15*}
+
+test faults-garbled {a level that is no number fails} -body {
+    conversions::faults [lreplace [lrepeat 15 0.0] 3 3 high] 0.6
+} -returnCodes error -match glob -result {*no number*}
+
+test faults-nan {a level that is not a number fails rather than reading low} -body {
+    conversions::faults [lreplace [lrepeat 15 0.0] 3 3 nan] 0.6
+} -returnCodes error -match glob -result {*no number*}
+
 test trim-hex-known {comparator 1 takes the lowest six bits of TRIM} -body {
     conversions::trim_hex {1 2 0 0 0 0 0 0 0 0 0 0 0 0 63}
 } -result 3f000000000000000000081
