@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl test converter clean
+.PHONY: all netlist rtl engine test converter clean
 
 all: netlist rtl
 
@@ -10,8 +10,14 @@ netlist: $(NETLISTS)
 
 rtl: build/cosim.vvp
 
+# d_cosim takes the first top-level module, so the wrapper is named as the only one
 build/cosim.vvp: rtl/calibration.sv rtl/encoder.sv rtl/cosim.sv | build
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s cosim -o $@ $^
+
+# tcltest exits with zero after a failure, so its summary line is read
+engine: | build
+	tclsh tests/engine.test 2>&1 | tee build/engine.log
+	@grep -Eq 'Passed[[:space:]]+[1-9][0-9]*[[:space:]]+Skipped[[:space:]]+0[[:space:]]+Failed[[:space:]]+0$$' build/engine.log
 
 test:
 	tclsh tests/all.tcl

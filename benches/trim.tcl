@@ -113,6 +113,7 @@ proc search_deck {name title codes labels} {
 set reset_end 6e-9
 set start_time 10e-9
 set stop 90e-9
+set fault_nodes [lmap i [lreverse [bench::range 0 14]] {string cat fault_digital$i}]
 set trim_nodes [lmap i [lreverse [bench::range 0 89]] {string cat trim_digital$i}]
 set therm_nodes [lmap k [lreverse [bench::range 1 $levels]] {string cat out$k}]
 set therm_digital [lmap k [lreverse [bench::range 1 $levels]] {string cat out_digital$k}]
@@ -121,9 +122,9 @@ vreset reset 0 pwl(0 0 $reset_end 0 [expr {$reset_end + 30e-12}] $vdd)
 vstart start 0 pwl(0 0 $start_time 0 [expr {$start_time + 30e-12}] $vdd [expr {$start_time + 3e-9}] $vdd [expr {$start_time + 3.03e-9}] 0)
 ainputs \[clock reset start $therm_nodes\] \[clock_digital reset_digital start_digital $therm_digital\] logic_in
 .model logic_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
-alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $trim_nodes code3 code2 code1 code0\] logic
+alogic \[clock_digital reset_digital start_digital $therm_digital\] \[done_digital cal_digital $fault_nodes $trim_nodes code3 code2 code1 code0\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$engine\"\] delay=10p
-aoutputs \[done_digital cal_digital $trim_nodes\] \[done cal_drive [lmap node $trim_nodes {string map {trim_digital trim_drive} $node}]\] logic_out
+aoutputs \[done_digital cal_digital $fault_nodes $trim_nodes\] \[done cal_drive [lmap node $fault_nodes {string map {fault_digital fault} $node}] [lmap node $trim_nodes {string map {trim_digital trim_drive} $node}]\] logic_out
 .model logic_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p"
 
 set deck [open [file join $directory engine.sp] w]
@@ -131,11 +132,14 @@ puts $deck "crossclockflash trim search by the engine"
 core $deck $logic ""
 puts $deck ".tran 20p $stop 0 100p"
 puts $deck ".control"
-puts $deck "save v(done) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]]"
+puts $deck "save v(done) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]] [join [lmap i [bench::range 0 14] {string cat v(fault$i)}]]"
 puts $deck "run"
 puts $deck "meas tran done_time when v(done)=$half rise=1"
 foreach i [bench::range 0 89] {
     puts $deck "meas tran trim_level$i find v(trim$i) at=[expr {$stop - 1e-9}]"
+}
+foreach i [bench::range 0 14] {
+    puts $deck "meas tran fault_level$i find v(fault$i) at=[expr {$stop - 1e-9}]"
 }
 puts $deck ".endc\n.end"
 close $deck
@@ -157,6 +161,10 @@ if {[figure $engine_figures done_time] > $stop - 4e-9} {
     error "trim: the engine finished at [figure $engine_figures done_time], too late for its run"
 }
 set codes [conversions::trim_codes [lmap i [bench::range 0 89] {figure $engine_figures trim_level$i}] $half]
+set flagged [conversions::faults [lmap i [bench::range 0 14] {figure $engine_figures fault_level$i}] $half]
+if {[llength $flagged] > 0} {
+    error "trim: the engine set FAULT for comparators [join $flagged {, }]"
+}
 
 # After trim, with the codes that the engine found.
 search_deck after.sp "crossclockflash trip points after trim" [list $codes] {trimmed}

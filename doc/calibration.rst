@@ -8,9 +8,11 @@ bits, from the top, waits two cycles for the trim current to settle and then tak
 three decisions. A comparator that still reads high keeps the bit set. CAL falls and DONE rises 34
 clock edges after CAL rises, 66.5 ns at 500 MHz.
 
-During CAL the comparator adds one unit of trim current on the output that a cleared bit steers to,
-so each test at code C is made at C - 1/2 and the search ends at the code nearest the balance. The
-engine itself needs no rounding step.
+The engine needs no rounding step of its own. The search rounds once the comparator adds one unit
+of trim current during CAL on the output that a cleared bit steers to, so that each test at code C
+is made at C - 1/2. The comparator in this tree has no such unit yet, so its search still keeps
+the largest code that reads high, and the Icarus bench shows the rounding with behavioural
+comparators that make each test at C - 1/2.
 
 Ports
 -----

@@ -80,9 +80,9 @@ Second round
 ------------
 
 The first transistor cut was read as a design review, with short decks outside CI on one thread
-each, and the revised design was read once more by arithmetic. Cases 12, 18, 19 and 21
-belong to the comparator, its trim and the engine, which are not reworked yet; each stands in
-``signoff/pending`` until it is.
+each, and the revised design was read once more by arithmetic. Cases 12, 18 and 21 belong to the
+comparator and its trim, which are not reworked in this tree yet, and each stands in
+``signoff/pending`` until it is. Case 19, the engine, is reworked.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,15 @@ belong to the comparator, its trim and the engine, which are not reworked yet; e
      - ``hold_leak`` at every corner, crossed-corner run at 105 C with 1.08 V
    * - A half-unit rounding source shifts a quarter step the wrong way
      - major
-     - Not built yet: one full unit on the output that a cleared bit steers to, during CAL
-     - listed in ``signoff/pending``
+     - Not built yet in the comparator: one full unit on the output that a cleared bit steers to,
+       during CAL. The engine's rounding with such a unit is shown with behavioural comparators
+     - ``make test`` (balances at 20.4, 20.6, 31.4 and 31.6 codes), the comparator listed in
+       ``signoff/pending``
    * - Engine restarts while CAL_START is held, passes unknowns and ends silently at a rail
      - major
-     - Not built yet: start on a rising edge, reset at time zero, no unknown output, FAULT word
-     - listed in ``signoff/pending``
+     - Start on a rising edge with the detector reset high, reset at time zero, unknown inputs
+       read as low, FAULT word that the converter and trim benches check
+     - ``make test`` (Icarus cases of start, reset, unknown and stuck decisions)
    * - Benches with stand-in loads and ideal references, decision timed at one comparator
      - major
      - Every front-end bench and ``decision`` run the whole core through ``flash_core`` with its

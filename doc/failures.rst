@@ -313,6 +313,19 @@ Decision at ss_cold past 800 ps with the reworked clock buffer
   779 ps. A STROBE driver half as wide again gave 754 ps rising but 848 ps falling, and the two
   together 842 ps, so the driver stayed as it was.
 
+Revised comparator missed linearity at ss_cold
+  A revision of the comparator with input devices of 2 x 0.5 um, latch devices of four times the
+  minimum area, 0.5 x 4 um trim units mirrored from a replica of both pairs and a CAL-only rounding
+  unit decided at 12.5 mV in 374, 465 and 418 ps (tt, ss_cold, ff_hot). In a clean CI of the
+  whole project with it, the converter read 0.252, 0.364 and 0.231 LSB, and 0.364 LSB at ss_cold
+  misses the 0.35 LSB row, and power at tt rose from 11.9 to 14.5 mW. Seven of the fifteen
+  comparators ended their search at code 31 at ss_cold. With nominal devices its threshold at code
+  32 lay 7.5 to 8.5 mV above zero at every corner while codes 0 and 63 lay symmetric about it, so
+  the step from code 31 to 32 is several codes wide and the search cannot trim across it. The
+  revision is not in this tree, and its steering at the carry is to be mended first. Its isolation
+  switches of 2 um had also raised the bus time constant to 59.9 ps at tt against 45 ps, and with
+  2 x 1 um input devices the bus read 47.7 ps at ss_cold.
+
 Trim search stopped at ff_hot
   In the same CI the trim search before trim stopped at ff_hot with mismatch sample 2 on
   ``timestep too small`` at node vgb, in the sixth of its search steps. The same deck ran through

@@ -78,7 +78,8 @@ proc bench::ngspice {directory deck} {
     return [lindex [ngspice_all $directory [list $deck]] 0]
 }
 
-# Decks run side by side, one ngspice process each, and every one must finish cleanly.
+# Decks run side by side, one ngspice process each, and every one must finish cleanly. Bridges
+# that do not match the logic's ports draw only a warning from ngspice, which fails here too.
 proc bench::ngspice_all {directory decks} {
     set channels {}
     foreach deck $decks {
@@ -101,7 +102,7 @@ proc bench::ngspice_all {directory decks} {
         set channel [open $log r]
         set text [read $channel]
         close $channel
-        foreach pattern {{*Error*} {*doAnalyses*} {*Timestep too small*} {*simulation(s) aborted*}} {
+        foreach pattern {{*Error*} {*doAnalyses*} {*Timestep too small*} {*simulation(s) aborted*} {*mismatched XSPICE*}} {
             if {[string match -nocase $pattern $text]} {
                 lappend failures "$deck: ngspice reported a failure (see $log)"
                 break

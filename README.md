@@ -24,6 +24,10 @@ settle within 22 to 32 ns of the operating point.
 STROBE comes from a replica of the switch on GATE that releases a ramp from VGB, so no clock-rate
 current flows in VRT or VRB.
 
+The calibration engine starts on a rising edge of CAL_START, never drives an unknown output and
+flags in a FAULT word each comparator that ends at either end of its trim range or gave an unknown
+decision (`doc/calibration.rst`).
+
 ## Results
 
 Every figure below comes from the schematic netlists of the cells, with estimated wire loads, in
@@ -81,10 +85,10 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`:
 | Command | What it does |
 |---|---|
 | `make converter` | Netlists the cells, builds the logic and runs the whole converter at the typical corner, printing its table |
-| `make test` | Runs the tests of the project's own measurement code |
+| `make test` | Runs the tests of the project's own measurement code and the calibration engine's Icarus cases |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. The clean-clone run named above took 65.7 minutes on
+`signoff/` and prints `signoff/pending`. The clean-clone run named above took 69.4 minutes on
 8 cores, longer than the 40 minutes it is allowed, and the CPU of each bench and corner is in
 `doc/cpu.rst`.
 
@@ -97,6 +101,6 @@ CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every 
 | `rtl/` | Calibration engine, encoder and the ngspice co-simulation wrapper |
 | `benches/` | ngspice decks, Tcl command benches and the shared feed of the core |
 | `scripts/` | Tcl measurement code used by the benches, and the crossed-corner runner |
-| `tests/` | tcltest tests of the measurement code, and patches that plant faults |
+| `tests/` | tcltest tests of the measurement code, the engine's Icarus bench and cases, and patches that plant faults |
 | `signoff/` | The locked limits, the configuration and the pending list |
 | `doc/` | Design review, design failures, crossed corners, tolerance comparisons and CPU time |
