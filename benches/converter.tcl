@@ -40,7 +40,18 @@ proc core {channel input logic} {
     puts $channel ".include [file join $root spice comparator_bank.spice]"
     puts $channel ".include [file join $root spice flash_core.spice]"
     puts $channel "
-[bench::feed $vdd $vddclk]
+vdd vdd 0 $vdd
+vddclk vddclk 0 $vddclk
+vgb vgb_source 0 1.5
+vrt vrt_source 0 0.25
+vrb vrb_source 0 -0.15
+rgb vgb_source vgb 10
+rrt vrt_source vrt 10
+rrb vrb_source vrb 10
+vckp ckp_source 0 sin(0.6 0.5 500meg 0 0 0)
+vckn ckn_source 0 sin(0.6 -0.5 500meg 0 0 0)
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
 $input
 rinp inp_source inp 50
 rinn inn_source inn 50
