@@ -19,7 +19,7 @@ engine: | build
 	tclsh tests/engine.test 2>&1 | tee build/engine.log
 	@grep -Eq 'Passed[[:space:]]+[1-9][0-9]*[[:space:]]+Skipped[[:space:]]+0[[:space:]]+Failed[[:space:]]+0$$' build/engine.log
 
-test:
+test: netlist
 	tclsh tests/all.tcl
 
 converter: all
