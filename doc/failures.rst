@@ -217,6 +217,16 @@ Held value moved after the instant at ss_cold
   left -1.14 mV, since the wider follower also couples more. A 30 fF hold capacitor beside the
   overlap reads -0.54 mV at ss_cold, and 45 fF read -0.42 mV.
 
+Ideal sources inside the shipped core
+  The core fed the clock buffer's VDD and VGB pins through two zero-volt sources so that the
+  crossing deck could read the buffer's own current. They were ideal elements between the IP's
+  blocks at every corner, and no test read the shipped netlists for them. A test now reads every
+  shipped subcircuit and fails on any source, switch or XSPICE model inside one. The buffer's pins
+  sit on VDD and VGB, and the crossing deck reads only the power from VDDCLK, which feeds the
+  buffer alone (3.96 mW at tt, against 5.05 mW with its share of VDD and VGB before). In
+  ``signoff sim`` of the schematic at tt before and after the change, crossing gave the same
+  figures, and headroom and hold_leak moved by at most 0.007 ps and 0.003 mV.
+
 Comparator
 ----------
 

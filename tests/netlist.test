@@ -42,25 +42,26 @@ test missing-file {a missing netlist fails} -body {
 
 # SHIPPED NETLISTS
 # The cells are read as xschem netlists them, so every schematic must have its netlist in build.
-test shipped-spice {the hand-written subcircuits hold no ideal element} -body {
+proc shipped {paths} {
     set found {}
-    foreach path [lsort [glob -directory [file join $root spice] *.spice]] {
+    foreach path $paths {
         foreach element [netlist::file_ideal_elements $path] {
             lappend found "[file tail $path]: $element"
         }
     }
-    set found
+    return $found
+}
+
+test shipped-spice {the hand-written subcircuits hold no ideal element} -body {
+    shipped [lsort [glob -directory [file join $root spice] *.spice]]
 } -result {}
 
 test shipped-cells {every netlisted cell holds no ideal element} -body {
-    set found {}
+    set paths {}
     foreach schematic [lsort [glob -directory [file join $root cells] *.sch]] {
-        set path [file join $root build [file rootname [file tail $schematic]].spice]
-        foreach element [netlist::file_ideal_elements $path] {
-            lappend found "[file tail $path]: $element"
-        }
+        lappend paths [file join $root build [file rootname [file tail $schematic]].spice]
     }
-    set found
+    shipped $paths
 } -result {}
 
 cleanupTests
