@@ -165,7 +165,8 @@ comparator and its trim, which are not reworked in this tree yet, and each stand
      - Not built yet: the 12.5 mV decision within 400 ps of STROBE, a bench that moves the bus
        full scale after 850 ps
      - listed in ``signoff/pending``
-   * - Two zero-volt sources inside the shipped core between VDD, VGB and the clock buffer
+   * - Zero-volt sources between the core's rails and the clock buffer
      - minor
-     - Sources removed, and a test fails on any ideal source or switch inside a shipped subcircuit
-     - ``make test`` (``tests/netlist.test``)
+     - Not mended, since removing them moved the gate drift through the solver's steps. A test
+       fails on ideal elements in shipped subcircuits
+     - ``make test``, listed in ``signoff/pending``

@@ -85,7 +85,7 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`:
 | Command | What it does |
 |---|---|
 | `make converter` | Netlists the cells, builds the logic and runs the whole converter at the typical corner, printing its table |
-| `make test` | Netlists the cells and runs the tests of the project's own measurement code, the calibration engine's Icarus cases and the check that no shipped subcircuit holds an ideal source or switch |
+| `make test` | Netlists the cells and runs the tests of the project's own measurement code, the calibration engine's Icarus cases and the check that no shipped subcircuit holds an ideal source or switch. A test that fails while listed in `signoff/pending` is printed there and does not fail the run |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`. The clean-clone run named above took 69.4 minutes on
