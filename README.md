@@ -88,9 +88,9 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`:
 | `make test` | Netlists the cells and runs the tests of the project's own measurement code, the calibration engine's Icarus cases and the check that no shipped subcircuit holds an ideal source or switch. A test that fails while listed in `signoff/pending` is printed there and does not fail the run |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. The clean-clone run named above took 69.4 minutes on
-8 cores, longer than the 40 minutes it is allowed, and the CPU of each bench and corner is in
-`doc/cpu.rst`.
+`signoff/` and prints `signoff/pending`. The clean-clone run of commit 23bab99 took 48.0 minutes
+on 8 cores, longer than the 40 minutes it is allowed, and the CPU of each bench and corner in that
+run is in `doc/cpu.rst`.
 
 ## Layout of the repository
 
