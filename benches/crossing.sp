@@ -185,7 +185,7 @@ set levelhigh = "$&gatehigh"
 
 * ngspice adds analysis time up until a reset, and the printed totals are summed afterwards
 reset
-save xcore.gate ckn_source xcore.strobe i(vddclk) i(v.xcore.vclock_vdd) i(v.xcore.vclock_vgb)
+save xcore.gate ckn_source xcore.strobe i(vddclk)
 tran 5p 40n 0 5p
 rusage time
 
@@ -232,11 +232,10 @@ let gate_swing = gatemax - gatemin
 let low_margin = $levellow - gatemin
 let high_margin = gatemax - $levelhigh
 
-* POWER OF THE CLOCK BUFFER
+* CML POWER
+* VDDCLK feeds the clock buffer alone. Its share of VDD and VGB is in the converter's power.
 meas tran iclock avg i(vddclk) from=38n to=40n
-meas tran ivdd avg i(v.xcore.vclock_vdd) from=38n to=40n
-meas tran ivgb avg i(v.xcore.vclock_vgb) from=38n to=40n
-let power = (-iclock * vddclk + ivdd * vdd + ivgb * 1.5) * 1e3
+let power = -iclock * vddclk * 1e3
 
 echo "crossing_mid_ps = $&crossing_mid"
 echo "crossing_low_ps = $&crossing_low"
@@ -257,7 +256,7 @@ echo "level_mid_v = $levelmid"
 echo "level_high_v = $levelhigh"
 echo "low_margin_v = $&low_margin"
 echo "high_margin_v = $&high_margin"
-echo "power_mw = $&power"
+echo "vddclk_power_mw = $&power"
 
 .endc
 .end

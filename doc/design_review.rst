@@ -167,6 +167,5 @@ comparator and its trim, which are not reworked in this tree yet, and each stand
      - listed in ``signoff/pending``
    * - Zero-volt sources between the core's rails and the clock buffer
      - minor
-     - Not mended, since removing them moved the gate drift through the solver's steps. A test
-       fails on ideal elements in shipped subcircuits
-     - ``make test``, listed in ``signoff/pending``
+     - Sources removed, and a test fails on any ideal source or switch inside a shipped subcircuit
+     - ``make test`` (``tests/netlist.test``)

@@ -218,19 +218,18 @@ Held value moved after the instant at ss_cold
   overlap reads -0.54 mV at ss_cold, and 45 fF read -0.42 mV.
 
 Ideal sources inside the shipped core
-  The core feeds the clock buffer's VDD and VGB pins through two zero-volt sources, so that the
-  crossing deck can read the buffer's own current. They are ideal elements between the IP's
+  The core fed the clock buffer's VDD and VGB pins through two zero-volt sources so that the
+  crossing deck could read the buffer's own current. They were ideal elements between the IP's
   blocks at every corner, and no test read the shipped netlists for them. A test now reads every
-  shipped subcircuit and fails on any source, switch or XSPICE model inside one, and these two
-  fail it. Without them (attempt 1) ``signoff sim`` at tt gave the same crossing figures, and
-  headroom and hold_leak moved by at most 0.007 ps and 0.003 mV. The clean CI of b314433 without
-  them read calibration_settled 1.106 mV at tt and 31.2 mV at ff_hot, against 0.315 and 23.7 mV
-  from the same calibration decks run with the sources, and aperture 4.46 ps at ss_cold against
-  4.06 ps from ``signoff sim`` with them. At ss_cold comparator 1 ended at trim code 37 instead of
-  39, and linearity rose from 0.213 to 0.256 LSB. The sources are wires, so these moves come from
-  the solver's time steps, as the gate drift at ff_hot already does. The removal lost the drift
-  row at tt and worsened a listed miss by more than a tenth, so it is left out until the
-  converter's time step is mended, and the test stays a listed miss in ``signoff/pending``.
+  shipped subcircuit and fails on any source, switch or XSPICE model inside one. The sources are
+  gone, the buffer's pins sit on VDD and VGB, and the crossing deck reads only the power from
+  VDDCLK, which feeds the buffer alone (3.96 mW at tt, against 5.05 mW with its share of VDD and
+  VGB). The first removal, in b314433, was put back after its clean CI, which read
+  calibration_settled 1.106 mV at tt and 31.2 mV at ff_hot against 0.315 and 23.7 mV with the
+  sources, aperture 4.46 ps at ss_cold against 4.06 ps, and linearity 0.256 against 0.213 LSB at
+  ss_cold, where comparator 1 ended at trim code 37 instead of 39. A zero-volt source in series
+  gives the same node equations as a wire, so these moves come through the solver's time steps
+  and show no figure worse. The removal was made again and stands.
 
 Comparator
 ----------

@@ -14,10 +14,7 @@
 xbias VDD VSS VGB CAL NBIAS PBIAS CALH CALHB bias
 
 * CLOCK
-* The clock buffer takes VDD and VGB through zero-volt sources so that a bench can read its own power.
-vclock_vdd VDD CLOCK_VDD 0
-vclock_vgb VGB CLOCK_VGB 0
-xclock VDDCLK CLOCK_VDD VSS CKP CKN CLOCK_VGB NBIAS GATE GATED STROBE CLKOUT clock_buffer
+xclock VDDCLK VDD VSS CKP CKN VGB NBIAS GATE GATED STROBE CLKOUT clock_buffer
 
 * SIGNAL PATH
 xsampler INP INN GATE GATED HOLDP HOLDN VSS sampler
