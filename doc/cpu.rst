@@ -2,7 +2,7 @@ CPU time
 ========
 
 The table gives the CPU minutes of each bench and corner in the whole ``.ci/run`` on a clean clone
-of commit 23bab99 on 8 cores, read from each run's ``cpu_s``. That run took 48.0 minutes. For the
+of commit c3f9008 on 8 cores, read from each run's ``cpu_s``. That run took 61.3 minutes. For the
 converter and trim (Tcl command benches) ``cpu_s`` is the kernel's count of CPU used by their
 ngspice processes. For the decks it is ngspice's total analysis time, which under the CI's load
 follows the wall time, so the deck figures read high against their CPU.
@@ -15,56 +15,57 @@ follows the wall time, so the deck figures read high against their CPU.
      - ss_cold
      - ff_hot
    * - converter
-     - 52.5
-     - 48.2
-     - 49.8
+     - 64.0
+     - 58.0
+     - 60.9
    * - trim, samples 1 and 2
-     - 10.3, 10.7
-     - 8.7, 8.7
-     - 10.5, 10.2
+     - 14.0, 14.5
+     - 11.6, 11.7
+     - 13.9, 14.3
    * - sampler
-     - 14.7
-     - 17.0
-     - 20.4
+     - 16.7
+     - 19.0
+     - 23.1
    * - aperture
-     - 26.4
-     - 11.2
-     - 14.2, stopped on its own check
+     - 32.1
+     - 15.3
+     - 19.6
    * - decision
-     - 15.1
-     - 13.3
-     - 12.2
+     - 17.9
+     - 16.0
+     - 16.2
    * - crossing
-     - 5.6
-     - 5.1
-     - 5.2
+     - 8.7
+     - 7.2
+     - 6.9
    * - servo
-     - 4.1
-     - 3.6
-     - 3.7
+     - 5.6
+     - 5.7
+     - 5.1
    * - hold_leak
-     - 2.1
-     - 1.9
-     - 1.7
+     - 2.9
+     - 2.6
+     - 2.7
    * - startup
-     - 1.1
-     - 1.2
-     - 1.3
+     - 2.1
+     - 1.7
+     - 2.2
    * - headroom
-     - 0.7
-     - 0.6
-     - 0.3
+     - 0.8
+     - 0.9
+     - 0.4
 
-The aperture deck at ff_hot ran to its end and then stopped without figures, because its own check
-found the held value of the +0.05 V input drifting 0.38 ps over the ten samples before a step,
-against 0.3 ps. Its figure is the analysis time that its log gives.
+The crossed-corner benches, each run once, took 0.2 minutes (headroom_slow_hot), 2.4 minutes
+(hold_leak_slow_hot), 6.3 minutes (crossing_slow_hot) and 7.1 minutes (crossing_fast_cold).
 
-The crossed-corner benches, each run once, took 0.1 minutes (headroom_slow_hot), 1.7 minutes
-(hold_leak_slow_hot), 5.3 minutes (crossing_slow_hot) and 5.8 minutes (crossing_fast_cold).
+Every bench took more CPU than in the clean CI of 23bab99 (48.0 minutes), the converter 58 to
+64 minutes a corner against 48 to 53. The trim runs rose too, from 8.7 to 10.7 minutes to 11.6 to
+14.5, and their netlist holds the comparators alone and not ``flash_core``, whose two zero-volt
+sources are the one change to the circuit between the two runs.
 
-Single runs over 20 minutes: converter segments 0 to 2 ran 20.3 to 23.5 minutes of analysis time
-under the CI's load at every corner (segment 3 took 18.3 to 20.0), the aperture deck 26.4 minutes
-at tt and the sampler 20.4 minutes at ff_hot.
+Single runs over 20 minutes: every converter ramp segment at every corner ran 20.2 to 28.0
+minutes of analysis time under the CI's load (its calibration run took 13.2 to 14.1), the
+aperture deck 32.1 minutes at tt and the sampler 23.1 minutes at ff_hot.
 
 We profiled the first 12 ns of ramp segment 0 of the converter at tt, as the clean CI of 0777a52
 wrote it, with ``rusage all`` on an idle machine. Of 103 s of transient analysis, 92.5 s went to

@@ -135,8 +135,8 @@ comparator and its trim, which are not reworked in this tree yet, and each stand
      - major
      - Phases at -0.15, +0.05 and +0.25 V, each phase's sensitivity from a run with the input
        delayed by 2 ps
-     - ``aperture`` (met at tt, missed at ss_cold, stopped by its own drift check at ff_hot in the
-       clean CI of b843719), the planted fault on the gate-level replica written but not wired
+     - ``aperture`` (met at tt and ff_hot, missed at ss_cold in the clean CI of c3f9008), the
+       planted fault on the gate-level replica written but not wired
        until the row is met at every corner
    * - Hold droop once the window is centred at ff_hot
      - major

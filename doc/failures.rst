@@ -229,7 +229,9 @@ Ideal sources inside the shipped core
   sources, aperture 4.46 ps at ss_cold against 4.06 ps, and linearity 0.256 against 0.213 LSB at
   ss_cold, where comparator 1 ended at trim code 37 instead of 39. A zero-volt source in series
   gives the same node equations as a wire, so these moves come through the solver's time steps
-  and show no figure worse. The removal was made again and stands.
+  and show no figure worse. The removal was made again and stands. Its clean CI (c3f9008) gave
+  the same figures as that of b314433, with aperture 1.90 ps at ff_hot, where the run with the
+  sources had stopped on the deck's drift check.
 
 Comparator
 ----------
