@@ -85,7 +85,12 @@ What failed
   clock buffer failed at ss, 105 C, 1.08 V.
 
 The comparator's decision bench, the servo and the sampler were not run at the crossed corners, and
-neither were the runs marked not run above.
+neither were the runs marked not run above. On the schematic comparator, with STROBE from the clock
+buffer and one kit inverter as load, every comparator fails the 800 ps decision at 12.5 mV
+overdrive at ss, 105 C, 1.08 V with passives at their worst case, comparator 1 at code 32
+included. At the locked corner ss_cold comparator 8 fails it at trim codes 0, 32 and 63 and
+comparator 15 at code 63. The tree keeps no bench for these cases, and they stand in
+``decision_cases`` of ``signoff/pending``.
 
 After the CML stage and hold buffer rework
 ------------------------------------------

@@ -169,3 +169,9 @@ comparator and its trim, which are not reworked in this tree yet, and each stand
      - minor
      - Sources removed, and a test fails on any ideal source or switch inside a shipped subcircuit
      - ``make test`` (``tests/netlist.test``)
+   * - Documents gave no VGB and overstated the decision time, the aperture figure, the encoder's
+       reset and the reference currents
+     - minor
+     - VGB given as 1.5 V, and the decision misses, the pedestal, the unknown reset and the
+       trigger's current stated
+     - README, ``signoff/pending``

@@ -20,6 +20,12 @@ Follower lost current at the top of the range at ss_cold
   A 0.8 mA follower of 40 um lost current near +0.25 V input at ss_cold, with HD3 at -44 dBc. A
   wider follower and source brought HD3 to -60 dBc.
 
+Clock-rate current in VRT and VRB
+  The README said that the STROBE replica keeps clock-rate current out of VRT and VRB. VRT and
+  VRB drive the gates of the ladder's replica followers, and the comparators' kickback on the
+  ladder reaches them, so they carry clock-rate peaks during a converter ramp. The sentence now
+  speaks of the STROBE trigger alone.
+
 Clock buffer
 ------------
 
@@ -158,6 +164,13 @@ Crossing bench read an unsettled gate
   edge at 39 ns, and takes the thresholds from replicas of the switch's own finger width, since
   1 um replicas read about 25 mV high.
 
+VGB was given nowhere
+  No document gave VGB, which every bench drives at 1.5 V. It is not a supply. A fifth of it sets
+  the clock buffer's unit current, so the CML swing, the gate levels, the replica source of the
+  input common mode, the STROBE ramp and CALH all follow it, and VGB taken at the 1.2 V supply
+  leaves the gate swing too small for the sampler's SFDR row. The README now gives VGB as a 1.5 V
+  reference from the bench.
+
 Front-end benches
 -----------------
 
@@ -232,6 +245,14 @@ Ideal sources inside the shipped core
   and show no figure worse. The removal was made again and stands. Its clean CI (c3f9008) gave
   the same figures as that of b314433, with aperture 1.90 ps at ff_hot, where the run with the
   sources had stopped on the deck's drift check.
+
+The aperture figure counts the pedestal
+  The aperture deck reads each side's held value alone and divides its change by that side's
+  slope. The held value also moves for the step with a flat input, because the switch's pedestal
+  changes with it, so the figure adds that change to the shift of the sampling instant and bounds
+  the shift from above. The README and the aperture row of ``signoff/pending`` called it the
+  instant's shift. They now say that it includes the pedestal, and the row stays open on this
+  figure.
 
 Comparator
 ----------
@@ -329,6 +350,13 @@ Decision at ss_cold past 800 ps with the reworked clock buffer
   779 ps. A STROBE driver half as wide again gave 754 ps rising but 848 ps falling, and the two
   together 842 ps, so the driver stayed as it was.
 
+Decision time known at one comparator
+  The documents called the decision of comparators 8 and 15 and of codes 0 and 63 not built, and
+  said that the decision bench was not run at the crossed corners. On the schematic comparator,
+  comparator 8 fails 800 ps at ss_cold at codes 0, 32 and 63 and comparator 15 at code 63, and at
+  ss, 105 C, 1.08 V every comparator fails it. The README, ``signoff/pending`` and the crossed
+  corners note now say so, and the decision deck still times comparator 1 at code 32 alone.
+
 Revised comparator missed linearity at ss_cold
   A revision of the comparator with input devices of 2 x 0.5 um, latch devices of four times the
   minimum area, 0.5 x 4 um trim units mirrored from a replica of both pairs and a CAL-only rounding
@@ -403,6 +431,11 @@ Decision search bracket too narrow
   A trip search narrowed to 50 mV around the nominal threshold, to save CPU, stopped at ss_cold
   because the trip did not lie inside it. The search is back to 140 mV, which holds the untrimmed
   offset, and still fails when the trip lies at its edge.
+
+Encoder output unknown under a reset held from time zero
+  The encoder clears its register on the falling edge of reset_n. When reset_n starts low that
+  edge never comes, so in Icarus D[3:0] stays unknown until the first clock edge. The pending row
+  of the logic's reset test now says so, and the encoder is not changed yet.
 
 Tools
 -----

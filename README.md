@@ -17,12 +17,13 @@ The main figure is endpoint-fit code transitions within 0.35 LSB after trim.
                                    calibration engine, encoder (RTL) ────┘──► D[3:0], DONE
 ```
 
-The gate mid level is set by a replica of the switch whose source sits at the input common mode
-(0.05 V, made from VGB), so the crossing window lies in the middle of the gate edge at every corner.
-The level loop senses the mean of GATE and GATED and drives their bias resistors, so the gates
-settle within 22 to 32 ns of the operating point.
-STROBE comes from a replica of the switch on GATE that releases a ramp from VGB, so no clock-rate
-current flows in VRT or VRB.
+VGB is a 1.5 V reference from the bench, and the clock swing, the gate levels and every bias
+current follow it. The gate mid level is set by a replica of the switch whose source sits at the
+input common mode (0.05 V, made from VGB), so the crossing window lies in the middle of the gate
+edge at every corner. The level loop senses the mean of GATE and GATED and drives their bias
+resistors, so the gates settle within 22 to 32 ns of the operating point. STROBE comes from a
+replica of the switch on GATE that releases a ramp from VGB, so the STROBE trigger draws no
+current from VRT or VRB.
 
 The calibration engine starts on a rising edge of CAL_START, never drives an unknown output and
 flags in a FAULT word each comparator that ends at either end of its trim range or gave an unknown
@@ -45,7 +46,7 @@ real-number model is not built.
 | Power, 500 MS/s (converter) | at most 15 mW at tt | 11.93 mW | 8.88 mW | 15.25 mW |
 | Overlap conversions that differ between segments (converter) | none | 0 | 0 | 0 |
 | Gate level drift before CAL_START (converter) | at most 1 mV | 1.11 mV | 0.14 mV | 31.2 mV |
-| Sampling instant shift for a 100 mV VDDCLK step (aperture) | at most 3 ps | 1.98 ps | 4.46 ps | 1.90 ps |
+| Sampling instant shift for a 100 mV VDDCLK step, with the pedestal (aperture) | at most 3 ps | 1.98 ps | 4.46 ps | 1.90 ps |
 | Swing servo phase margin (servo) | at least 60 degrees | 79.5 | 76.6 | 81.7 |
 | Gate-level loop phase margin (servo) | at least 60 degrees | 81.8 | 75.7 | 86.8 |
 | Swing change for the VDDCLK step (servo) | at most 0.5 % | 0.063 % | 0.249 % | 0.320 % |
@@ -54,16 +55,23 @@ real-number model is not built.
 | SFDR, 55 MHz (sampler) | at least 40 dB | 52.5 dB | 56.8 dB | 53.6 dB |
 | Least gate slope over the crossing window (crossing) | at least 3.8 V/ns | 3.37 V/ns | 3.53 V/ns | 3.25 V/ns |
 | STROBE after the sampling instant (crossing) | 250 to 450 ps | 303 to 409 ps | 340 to 439 ps | 283 to 399 ps |
-| Comparator decision at 12.5 mV, comparator 1 (decision) | at most 800 ps | 583 ps | 787 ps | 607 ps |
+| Comparator decision at 12.5 mV, comparator 1 at trim code 32 (decision) | at most 800 ps | 583 ps | 787 ps | 607 ps |
 | Held value against a flat input before STROBE (hold_leak) | within 1 mV | -0.33 mV | -0.44 mV | +0.03 mV |
 | Gate level within 1 mV after power-up (startup) | at most 200 ns | 66 ns | 82 ns | 76 ns |
 | Follower headroom at the top of the range (headroom) | at least 0 mV | 200 mV | 54 mV | 359 mV |
 | Bus time constant with the bank (headroom) | at most 45 ps | 42.0 ps | 42.0 ps | 37.1 ps |
 | Offset after trim, samples 1 and 2 (trim) | at most 4 mV | 5.25, 5.25 mV | 9.25, 7.75 mV | 6.75, 6.25 mV |
 
-At the crossed corners `crossing_fast_cold` puts STROBE 447.7 ps after the instant
-with a least slope of 4.03 V/ns, `crossing_slow_hot` 399 ps with 2.52 V/ns, and
-`hold_leak_slow_hot` reads -0.33 mV.
+The aperture deck reads each side's held value alone, so its figure includes the change of the
+switch's pedestal for the step and bounds the instant's shift from above. At the crossed corners
+`crossing_fast_cold` puts STROBE 447.7 ps after the instant with a least slope of 4.03 V/ns,
+`crossing_slow_hot` 399 ps with 2.52 V/ns, and `hold_leak_slow_hot` reads -0.33 mV.
+
+The decision deck times comparator 1 at trim code 32 at the locked corners alone. On the schematic
+comparator, with STROBE from the clock buffer and one kit inverter as load, comparator 8 fails
+800 ps at ss_cold at trim codes 0, 32 and 63 and comparator 15 at code 63, and at ss, 105 C,
+1.08 V every comparator fails it, comparator 1 at code 32 included. The tree keeps no bench for
+these cases.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
