@@ -2,7 +2,7 @@ CPU time
 ========
 
 The table gives the CPU minutes of each bench and corner in the whole ``.ci/run`` on a clean clone
-of commit c3f9008 on 8 cores, read from each run's ``cpu_s``. That run took 61.3 minutes. For the
+of commit 455b3de on 8 cores, read from each run's ``cpu_s``. That run took 62.5 minutes. For the
 converter and trim (Tcl command benches) ``cpu_s`` is the kernel's count of CPU used by their
 ngspice processes. For the decks it is ngspice's total analysis time, which under the CI's load
 follows the wall time, so the deck figures read high against their CPU.
@@ -15,57 +15,58 @@ follows the wall time, so the deck figures read high against their CPU.
      - ss_cold
      - ff_hot
    * - converter
-     - 64.0
-     - 58.0
-     - 60.9
+     - 67.0
+     - 61.4
+     - 63.9
    * - trim, samples 1 and 2
-     - 14.0, 14.5
-     - 11.6, 11.7
-     - 13.9, 14.3
+     - 12.9, 13.2
+     - 10.9, 11.0
+     - 14.0, 13.6
    * - sampler
-     - 16.7
-     - 19.0
-     - 23.1
+     - 17.3
+     - 20.3
+     - 24.7
    * - aperture
-     - 32.1
-     - 15.3
-     - 19.6
+     - 35.7
+     - 14.9
+     - 20.4
    * - decision
-     - 17.9
-     - 16.0
-     - 16.2
+     - 19.1
+     - 16.7
+     - 16.1
    * - crossing
-     - 8.7
-     - 7.2
+     - 7.8
      - 6.9
+     - 7.0
    * - servo
-     - 5.6
+     - 5.4
      - 5.7
-     - 5.1
+     - 5.2
    * - hold_leak
-     - 2.9
-     - 2.6
+     - 2.8
      - 2.7
+     - 2.9
    * - startup
-     - 2.1
      - 1.7
-     - 2.2
+     - 1.7
+     - 1.8
    * - headroom
-     - 0.8
      - 0.9
-     - 0.4
+     - 0.9
+     - 0.3
 
-The crossed-corner benches, each run once, took 0.2 minutes (headroom_slow_hot), 2.4 minutes
-(hold_leak_slow_hot), 6.3 minutes (crossing_slow_hot) and 7.1 minutes (crossing_fast_cold).
+The crossed-corner benches, each run once, took 0.2 minutes (headroom_slow_hot), 2.3 minutes
+(hold_leak_slow_hot), 6.2 minutes (crossing_slow_hot) and 7.4 minutes (crossing_fast_cold).
 
-Every bench took more CPU than in the clean CI of 23bab99 (48.0 minutes), the converter 58 to
-64 minutes a corner against 48 to 53. The trim runs rose too, from 8.7 to 10.7 minutes to 11.6 to
-14.5, and their netlist holds the comparators alone and not ``flash_core``, whose two zero-volt
+Every bench took more CPU than in the clean CI of 23bab99 (48.0 minutes), the converter 61 to
+67 minutes a corner against 48 to 53. The trim runs rose too, from 8.7 to 10.7 minutes to 10.9 to
+14.0, and their netlist holds the comparators alone and not ``flash_core``, whose two zero-volt
 sources are the one change to the circuit between the two runs.
 
-Single runs over 20 minutes: every converter ramp segment at every corner ran 20.2 to 28.0
-minutes of analysis time under the CI's load (its calibration run took 13.2 to 14.1), the
-aperture deck 32.1 minutes at tt and the sampler 23.1 minutes at ff_hot.
+Single runs over 20 minutes: every converter ramp segment at every corner ran 22.0 to 28.5
+minutes of analysis time under the CI's load (its calibration run took 13.6 to 15.7), the
+aperture deck 35.7 minutes at tt and 20.4 at ff_hot, and the sampler 20.3 minutes at ss_cold and
+24.7 at ff_hot.
 
 We profiled the first 12 ns of ramp segment 0 of the converter at tt, as the clean CI of 0777a52
 wrote it, with ``rusage all`` on an idle machine. Of 103 s of transient analysis, 92.5 s went to

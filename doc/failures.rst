@@ -236,15 +236,15 @@ Ideal sources inside the shipped core
   blocks at every corner, and no test read the shipped netlists for them. A test now reads every
   shipped subcircuit and fails on any source, switch or XSPICE model inside one. The sources are
   gone, the buffer's pins sit on VDD and VGB, and the crossing deck reads only the power from
-  VDDCLK, which feeds the buffer alone (3.96 mW at tt in the clean CI of c3f9008, against
-  5.05 mW with its share of VDD and VGB in ``signoff sim`` of a1af2b0). The first removal, in b314433, was put back after its clean CI, which read
-  calibration_settled 1.106 mV at tt and 31.2 mV at ff_hot against 0.315 and 23.7 mV with the
-  sources, aperture 4.46 ps at ss_cold against 4.06 ps, and linearity 0.256 against 0.213 LSB at
-  ss_cold, where comparator 1 ended at trim code 37 instead of 39. A zero-volt source in series
-  gives the same node equations as a wire, so these moves come through the solver's time steps
-  and show no figure worse. The removal was made again and stands. Its clean CI (c3f9008) gave
-  the same figures as that of b314433, with aperture 1.90 ps at ff_hot, where the run with the
-  sources had stopped on the deck's drift check.
+  VDDCLK, which feeds the buffer alone (3.96 mW at tt in the clean CI of c3f9008, against 5.05 mW
+  with its share of VDD and VGB in ``signoff sim`` of a1af2b0). The first removal, in b314433, was
+  put back after its clean CI, which read calibration_settled 1.106 mV at tt and 31.2 mV at ff_hot
+  against 0.315 and 23.7 mV with the sources, aperture 4.46 ps at ss_cold against 4.06 ps, and
+  linearity 0.256 against 0.213 LSB at ss_cold, where comparator 1 ended at trim code 37 instead of
+  39. A zero-volt source in series gives the same node equations as a wire, so these moves come
+  through the solver's time steps and show no figure worse. The removal was made again and stands.
+  Its clean CI (c3f9008) gave the same figures as that of b314433, with aperture 1.90 ps at ff_hot,
+  where the run with the sources had stopped on the deck's drift check.
 
 The aperture figure counts the pedestal
   The aperture deck reads each side's held value alone and divides its change by that side's

@@ -33,7 +33,8 @@ decision (`doc/calibration.rst`).
 
 Every figure below comes from the schematic netlists of the cells, with estimated wire loads, in
 the whole `.ci/run` on a clean clone of commit c3f9008 with an empty HOME (`signoff run` of
-`signoff/crossclockflash.toml`), which took 61.3 minutes on 8 cores. The corners are tt (1.2 V,
+`signoff/crossclockflash.toml`), which took 61.3 minutes on 8 cores. The clean CI of commit
+455b3de, which changes documents alone after it, gave the same values. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter and trim runs use the
 kit's mismatch libraries with fixed seeds. Nothing is extracted from a layout yet, and the
 real-number model is not built.
@@ -93,7 +94,7 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`:
 | `make test` | Netlists the cells and runs the tests of the project's own measurement code, the calibration engine's Icarus cases and the check that no shipped subcircuit holds an ideal source or switch. A test that fails while listed in `signoff/pending` is printed there and does not fail the run |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. The clean-clone run of commit c3f9008 took 61.3 minutes
+`signoff/` and prints `signoff/pending`. The clean-clone run of commit 455b3de took 62.5 minutes
 on 8 cores, longer than the 40 minutes it is allowed, and the CPU of each bench and corner in that
 run is in `doc/cpu.rst`.
 
