@@ -11,7 +11,7 @@ netlist: $(NETLISTS)
 rtl: build/cosim.vvp
 
 # d_cosim takes the first top-level module, so the wrapper is named as the only one
-build/cosim.vvp: rtl/calibration.sv rtl/encoder.sv rtl/cosim.sv | build
+build/cosim.vvp: rtl/calibration.sv rtl/encoder.sv rtl/converter_logic.sv rtl/cosim.sv | build
 	iverilog -g2012 -Wall -s cosim -o $@ $^
 
 # tcltest exits with zero after a failure, so its summary line is read

@@ -8,8 +8,6 @@ module cosim (
   output logic [31:0] word0     // {TRIM[27:0], D[3:0]}
 );
 
-  logic [17:0] copied;
-  logic [14:0] thermometer;
   logic        cal;
   logic        done;
   logic [14:0] fault;
@@ -24,35 +22,18 @@ module cosim (
     restore = $value$plusargs("trim=%h", stored);
   end
 
-  // A reset set low at time zero before any flop waits makes no falling edge on the port. The
-  // engine copies its own reset for that, and the encoder takes this copy.
-  always_comb copied = inputs;
-
-  // An unknown comparator bit reaches the encoder as a zero, so D stays known. The engine sees
-  // the bit as it is and reports it in FAULT during a calibration.
-  always_comb begin
-    for (int k = 0; k < 15; k++)
-      thermometer[k] = copied[k] === 1'b1;
-  end
-
-  calibration engine (
-    .clock    (inputs[17]),
-    .reset_n  (inputs[16]),
-    .start    (inputs[15]),
-    .restore  (restore),
-    .stored   (stored),
-    .decision (inputs[14:0]),
-    .cal      (cal),
-    .done     (done),
-    .fault    (fault),
-    .trim     (trim)
-  );
-
-  encoder output_encoder (
-    .clock       (inputs[17]),
-    .reset_n     (copied[16]),
-    .thermometer (thermometer),
-    .code        (code)
+  converter_logic logic_core (
+    .clock     (inputs[17]),
+    .reset_n   (inputs[16]),
+    .cal_start (inputs[15]),
+    .restore   (restore),
+    .stored    (stored),
+    .decision  (inputs[14:0]),
+    .cal       (cal),
+    .done      (done),
+    .fault     (fault),
+    .trim      (trim),
+    .code      (code)
   );
 
   // ngspice's Icarus bridge passes at most 32 bits a port and joins the output ports in their order,

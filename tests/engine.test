@@ -12,7 +12,7 @@ set image [file join $scratch calibration_bench.vvp]
 # Any message from the compiler fails, and a missing compiler or image fails every case.
 proc compile {} {
     global root image
-    set sources [lmap name {tests/calibration_bench.sv rtl/calibration.sv rtl/encoder.sv rtl/cosim.sv} {file join $root $name}]
+    set sources [lmap name {tests/calibration_bench.sv rtl/calibration.sv rtl/encoder.sv rtl/converter_logic.sv rtl/cosim.sv} {file join $root $name}]
     return [exec iverilog -g2012 -Wall -s calibration_bench -o $image {*}$sources 2>@1]
 }
 
