@@ -1,6 +1,7 @@
 set root [pwd]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts conversions.tcl]
+source [file join $root scripts search.tcl]
 
 set directory [bench::environment DIR]
 set vdd [bench::environment VDD]
@@ -11,103 +12,6 @@ set levels 15
 set half [expr {$vdd / 2}]
 
 bench::prepare $directory
-
-# SHARED NETLIST
-# Every run places the same devices in the same order, so one seed gives them the same mismatch.
-# Each comparator sees its own taps, and a bench source puts the search input x on top of them:
-# INP = REF(k) + x/2 and INN = REF(16-k) - x/2, so x is the input from the comparator's own threshold.
-proc core {channel trim_drive cal_drive} {
-    global vdd levels netlist header
-    puts $channel ".include $header"
-    puts $channel [bench::options]
-    puts $channel ".include $netlist"
-    puts $channel "vdd vdd 0 $vdd"
-    puts $channel "vgb vgb_source 0 1.5"
-    puts $channel "vrt vrt_source 0 0.25"
-    puts $channel "vrb vrb_source 0 -0.15"
-    puts $channel "rgb vgb_source vgb 10"
-    puts $channel "rrt vrt_source vrt 10"
-    puts $channel "rrb vrb_source vrb 10"
-    puts $channel "xbias vdd 0 vgb cal nbias pbias calh calhb bias"
-    puts $channel "xladder vdd 0 vrt vrb pbias [join [lmap k [bench::range 1 $levels] {string cat ref$k}]] ladder"
-    foreach k [bench::range 1 $levels] {
-        set bits [lmap bit [bench::range 0 5] {string cat trim[expr {6 * ($k - 1) + $bit}]}]
-        puts $channel "xcomparator$k vdd 0 inp$k inn$k ref$k ref[expr {16 - $k}] strobe calh calhb [join $bits] nbias out$k outb$k comparator"
-        puts $channel "xload$k out$k 0 cparasitic c=5f"
-        puts $channel "vsearch_positive$k inp$k ref$k dc 0"
-        puts $channel "vsearch_negative$k inn$k ref[expr {16 - $k}] dc 0"
-    }
-    # An ideal 50 ps STROBE stands in for the clock buffer here, because with the real one the bench
-    # costs about 40 CPU minutes a sample and corner instead of about 16.
-    puts $channel "vstrobe strobe_source 0 pulse(0 $vdd 1n 50p 50p 950p 2n)"
-    puts $channel "rstrobe strobe_source strobe 50"
-    puts $channel "vclock clock_source 0 pulse($vdd 0 1n 50p 50p 950p 2n)"
-    puts $channel "rclock clock_source clock 50"
-    puts $channel $trim_drive
-    puts $channel $cal_drive
-    foreach i [bench::range 0 89] {
-        puts $channel "rtrim$i trim_drive$i trim$i 1k"
-    }
-    puts $channel "rcal cal_drive cal 1k"
-}
-
-proc trim_sources {codes} {
-    global vdd
-    return [join [lmap i [bench::range 0 89] {
-        set code [lindex $codes [expr {$i / 6}]]
-        string cat "vtrim$i trim_drive$i 0 [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
-    }] "\n"]
-}
-
-# A binary search on x for every comparator at once: a three-cycle transient a step with the
-# decision read in the last cycle. alter changes only the sources, so the mismatch stays.
-proc search {channel label} {
-    global levels half
-    foreach k [bench::range 1 $levels] {
-        puts $channel "let x$k = 0"
-    }
-    puts $channel "let step = 0.032"
-    foreach s [bench::range 1 8] {
-        foreach k [bench::range 1 $levels] {
-            puts $channel "let positive = x$k / 2"
-            puts $channel "let negative = -x$k / 2"
-            puts $channel "alter vsearch_positive$k dc = \$&positive"
-            puts $channel "alter vsearch_negative$k dc = \$&negative"
-        }
-        puts $channel "tran 20p 6n 0 100p"
-        foreach k [bench::range 1 $levels] {
-            puts $channel "meas tran decision$k find v(out$k) at=5.9n"
-            puts $channel "if decision$k > $half"
-            puts $channel "let x$k = x$k - step"
-            puts $channel "else"
-            puts $channel "let x$k = x$k + step"
-            puts $channel "end"
-        }
-        puts $channel "let step = step / 2"
-    }
-    foreach k [bench::range 1 $levels] {
-        puts $channel "let ${label}$k = 1000 * x$k"
-        puts $channel "echo \"${label}$k = \$&${label}$k\""
-    }
-}
-
-proc search_deck {name title codes labels} {
-    global directory levels vdd
-    set deck [open [file join $directory $name] w]
-    puts $deck $title
-    core $deck [trim_sources [lindex $codes 0]] "vcal cal_drive 0 dc 0"
-    puts $deck ".control"
-    puts $deck "save [join [lmap k [bench::range 1 $levels] {string cat v(out$k)}]]"
-    foreach label $labels code_set $codes {
-        foreach i [bench::range 0 89] {
-            set code [lindex $code_set [expr {$i / 6}]]
-            puts $deck "alter vtrim$i dc = [expr {($code >> ($i % 6)) & 1 ? $vdd : 0}]"
-        }
-        search $deck $label
-    }
-    puts $deck ".endc\n.end"
-    close $deck
-}
 
 # ENGINE RUN
 set reset_end 6e-9
@@ -129,7 +33,7 @@ aoutputs \[done_digital cal_digital $fault_nodes $trim_nodes\] \[done cal_drive 
 
 set deck [open [file join $directory engine.sp] w]
 puts $deck "crossclockflash trim search by the engine"
-core $deck $logic ""
+search::core $deck $header $netlist $vdd $logic ""
 puts $deck ".tran 20p $stop 0 100p"
 puts $deck ".control"
 puts $deck "save v(done) [join [lmap i [bench::range 0 89] {string cat v(trim$i)}]] [join [lmap i [bench::range 0 14] {string cat v(fault$i)}]]"
@@ -145,7 +49,7 @@ puts $deck ".endc\n.end"
 close $deck
 
 # Untrimmed at code 32, and code 40 for the step, side by side with the engine.
-search_deck before.sp "crossclockflash trip points before trim" [list [lrepeat $levels 32] [lrepeat $levels 40]] {untrimmed stepped}
+search::search_deck [file join $directory before.sp] $header $netlist $vdd "crossclockflash trip points before trim" [list [lrepeat $levels 32] [lrepeat $levels 40]] {untrimmed stepped}
 lassign [bench::ngspice_all $directory {engine.sp before.sp}] engine_log before_log
 set engine_figures [bench::figures $engine_log]
 set before_figures [bench::figures $before_log]
@@ -167,7 +71,7 @@ if {[llength $flagged] > 0} {
 }
 
 # After trim, with the codes that the engine found.
-search_deck after.sp "crossclockflash trip points after trim" [list $codes] {trimmed}
+search::search_deck [file join $directory after.sp] $header $netlist $vdd "crossclockflash trip points after trim" [list $codes] {trimmed}
 set after_figures [bench::figures [bench::ngspice $directory after.sp]]
 
 # FIGURES

@@ -2,6 +2,55 @@ namespace eval spectrum {}
 
 # SFDR IN DB
 proc spectrum::sfdr {samples bin} {
+    set amplitudes [spectrum::amplitudes $samples $bin]
+    set fundamental [lindex $amplitudes [expr {$bin - 1}]]
+    set spur 0.0
+    set k 0
+    foreach amplitude $amplitudes {
+        incr k
+        if {$k != $bin && $amplitude > $spur} {
+            set spur $amplitude
+        }
+    }
+    if {$spur <= 0.0} {
+        error "no spur above zero, SFDR is unbounded"
+    }
+    return [expr {20.0 * log10($fundamental / $spur)}]
+}
+
+# SNDR IN DB
+# Every bin but DC and the tone counts as noise and distortion.
+proc spectrum::sndr {samples bin} {
+    set amplitudes [spectrum::amplitudes $samples $bin]
+    set half [llength $amplitudes]
+    set count [llength $samples]
+    set signal 0.0
+    set rest 0.0
+    set k 0
+    foreach amplitude $amplitudes {
+        incr k
+        # A bin's power is half its amplitude squared, but the Nyquist bin is a cosine of samples
+        # that alternate in sign, whose power is its amplitude squared.
+        set power [expr {$k == $half && $count % 2 == 0 ? $amplitude ** 2 : $amplitude ** 2 / 2.0}]
+        if {$k == $bin} {
+            set signal $power
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    if {$rest <= 0.0} {
+        error "no noise or distortion above zero, SNDR is unbounded"
+    }
+    return [expr {10.0 * log10($signal / $rest)}]
+}
+
+proc spectrum::enob {sndr_db} {
+    return [expr {($sndr_db - 1.76) / 6.02}]
+}
+
+# DFT
+# Amplitudes of bins 1 to N/2 after the checks that every measure shares.
+proc spectrum::amplitudes {samples bin} {
     set count [llength $samples]
     if {$count < 8} {
         error "need at least 8 samples, got $count"
@@ -20,8 +69,7 @@ proc spectrum::sfdr {samples bin} {
     }
 
     set step [expr {2.0 * acos(-1.0) / $count}]
-    set fundamental 0.0
-    set spur 0.0
+    set amplitudes {}
     for {set k 1} {$k <= $half} {incr k} {
         set real 0.0
         set imaginary 0.0
@@ -34,21 +82,12 @@ proc spectrum::sfdr {samples bin} {
         }
         # The Nyquist bin has no mirror image, so its amplitude is not doubled
         set scale [expr {$k == $half && $count % 2 == 0 ? 1.0 : 2.0}]
-        set amplitude [expr {$scale * hypot($real, $imaginary) / $count}]
-        if {$k == $bin} {
-            set fundamental $amplitude
-        } elseif {$amplitude > $spur} {
-            set spur $amplitude
-        }
+        lappend amplitudes [expr {$scale * hypot($real, $imaginary) / $count}]
     }
-
-    if {$fundamental <= 0.0} {
+    if {[lindex $amplitudes [expr {$bin - 1}]] <= 0.0} {
         error "no signal in tone bin $bin"
     }
-    if {$spur <= 0.0} {
-        error "no spur above zero, SFDR is unbounded"
-    }
-    return [expr {20.0 * log10($fundamental / $spur)}]
+    return $amplitudes
 }
 
 proc spectrum::finite {value} {

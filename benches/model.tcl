@@ -1,0 +1,54 @@
+set root [pwd]
+source [file join $root scripts bench.tcl]
+source [file join $root scripts conversions.tcl]
+source [file join $root scripts search.tcl]
+source [file join $root scripts model_parameters.tcl]
+source [file join $root scripts spectrum.tcl]
+
+set samples 256
+set bin 127
+
+if {[catch {
+    set directory [bench::environment DIR]
+    set seed [bench::environment SEED]
+
+    # BLOCK SIMULATIONS
+    set parameters [model_parameters::run $directory $root [bench::environment HEADER] \
+        [bench::environment NETLIST] [bench::environment VDD] [bench::environment VDDCLK] $seed]
+    set path [file join $directory model.parameters]
+    model_parameters::write $path $parameters
+    foreach name {instant_ps instant_slope_ps_per_v instant_curve_ps_per_v2 follower_shift_v
+                  follower_gain follower_cubic_per_v2 strobe_ps} {
+        puts [format "%s = %.6g" $name [dict get $parameters $name]]
+    }
+    puts [format "noise_estimate_mv = %.4f" [expr {1000 * [dict get $parameters noise_v]}]]
+    set offsets [lmap k [bench::range 1 15] {expr {1000 * abs([dict get $parameters offset_$k])}}]
+    puts [format "offset_largest_mv = %.3f" [tcl::mathfunc::max {*}$offsets]]
+
+    # TONE
+    set sources [lmap file {model/flash_model.sv model/tone_bench.sv rtl/calibration.sv rtl/encoder.sv rtl/converter_logic.sv} {
+        file join $root $file
+    }]
+    set image [file join $directory tone.vvp]
+    exec iverilog -g2012 -Wall "-DPARAMETERS=\"$path\"" -DSEED=$seed -s tone_bench -o $image {*}$sources 2>@1
+    set codes [file join $directory codes.txt]
+    set log [exec vvp -n $image +codes=$codes 2>@1]
+    puts $log
+    if {![string match "*\$finish called*" $log]} {
+        error "model: the tone bench did not finish"
+    }
+
+    # FIGURES
+    set values [spectrum::read_samples $codes]
+    if {[llength $values] != $samples} {
+        error "model: $codes holds [llength $values] codes, not $samples"
+    }
+    set sndr [spectrum::sndr $values $bin]
+    puts [format "enob = %.4f" [spectrum::enob $sndr]]
+    puts [format "sndr_db = %.3f" $sndr]
+    puts [format "sfdr_db = %.3f" [spectrum::sfdr $values $bin]]
+    puts "cpu_s = [bench::cpu_seconds]"
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
