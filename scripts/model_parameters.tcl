@@ -211,7 +211,9 @@ proc model_parameters::transfer_deck {path root netlist vdd vddclk} {
 # COMPARATOR NOISE
 # ngspice's devices are silent in transient, so the noise is an estimate from .noise at the reset
 # operating point, where the input pair carries its current into the first-stage nodes. The input
-# referred density is integrated up to the noise bandwidth of a 100 ps integration.
+# referred density is integrated up to the noise bandwidth of a 100 ps integration. The reset
+# devices conduct at this point but not while the pair integrates, so the estimate reads high.
+# ngspice gives the integrated noise as an rms voltage.
 proc model_parameters::noise_deck {path header netlist vdd} {
     variable noise_bandwidth
     set deck [open $path w]
@@ -219,8 +221,9 @@ proc model_parameters::noise_deck {path header netlist vdd} {
     search::core $deck $header $netlist $vdd [search::trim_sources $vdd [lrepeat 15 32]] "vcal cal_drive 0 dc 0"
     puts $deck ".control"
     foreach k {1 8 15} {
+        puts $deck "alter vsearch_positive$k acmag = 1"
         puts $deck "noise v(xcomparator$k.firstp, xcomparator$k.firstn) vsearch_positive$k dec 10 1e6 $noise_bandwidth"
-        puts $deck "let noise$k = sqrt(inoise_total)"
+        puts $deck "let noise$k = inoise_total"
         puts $deck "echo \"noise$k = \$&noise$k\""
     }
     puts $deck ".endc\n.end"
@@ -303,15 +306,15 @@ proc model_parameters::run {directory root header netlist vdd vddclk seed} {
         set figures [dict merge $figures [bench::figures $text]]
     }
 
-    # The step and the common-mode search start from each comparator's trip point at code 32, which
-    # saves a quarter of the transients.
+    # The step and the common-mode search start from each comparator's trip point at code 32 and
+    # reach 31.75 mV either side in seven steps instead of eight.
     set middles [lmap k [bench::range 1 $levels] {expr {[figure $figures middle$k] / 1000.0}}]
     search::search_deck [file join $directory stepped.sp] $mismatch $netlist $vdd \
         "crossclockflash trip points at code 40" [list [lrepeat $levels 40]] {stepped} {} \
-        [lmap middle $middles {expr {$middle + 0.012}}] 0.008 6
+        [lmap middle $middles {expr {$middle + 0.020}}] 0.016 7
     search::search_deck [file join $directory common.sp] $mismatch $netlist $vdd \
         "crossclockflash trip points with the bus common mode shifted" [list [lrepeat $levels 32]] {shifted} \
-        [list $common_shift] $middles 0.004 5
+        [list $common_shift] $middles 0.016 7
     foreach text [bench::ngspice_all $directory {stepped.sp common.sp noise.sp}] {
         set figures [dict merge $figures [bench::figures $text]]
     }
@@ -352,9 +355,17 @@ proc model_parameters::run {directory root header netlist vdd vddclk seed} {
     }
     foreach k [bench::range 1 $levels] {
         set middle [expr {[figure $figures middle$k] / 1000.0}]
+        set shifted [expr {[figure $figures shifted$k] / 1000.0}]
+        set common_mode($k) [expr {($shifted - $middle) / $common_shift}]
+    }
+    # The searches hold each comparator's inputs at the mean of its own taps, while in normal
+    # operation they sit at the bus common mode, so the offset carries the difference.
+    foreach k [bench::range 1 $levels] {
+        set middle [expr {[figure $figures middle$k] / 1000.0}]
         set stepped [expr {[figure $figures stepped$k] / 1000.0}]
+        set taps [expr {([figure $figures reference$k] + [figure $figures reference[expr {16 - $k}]]) / 2}]
         set step($k) [expr {($stepped - $middle) / 8.0}]
-        set offset($k) [expr {$middle - 0.5 * $step($k)}]
+        set offset($k) [expr {$middle - 0.5 * $step($k) + $common_mode($k) * ($shift - $taps)}]
         dict set result offset_$k $offset($k)
     }
     foreach k [bench::range 1 $levels] {
@@ -367,9 +378,7 @@ proc model_parameters::run {directory root header netlist vdd vddclk seed} {
         dict set result calibration_shift_$k [expr {-$offset($k) - ($code + 0.5 - 32) * $step($k)}]
     }
     foreach k [bench::range 1 $levels] {
-        set shifted [expr {[figure $figures shifted$k] / 1000.0}]
-        set middle [expr {[figure $figures middle$k] / 1000.0}]
-        dict set result common_mode_$k [expr {($shifted - $middle) / $common_shift}]
+        dict set result common_mode_$k $common_mode($k)
     }
     return $result
 }
