@@ -4,7 +4,7 @@ namespace eval model_parameters {
     # Levels of the switch replicas, each input level of the sampling instant's fit
     variable instant_levels {-0.15 -0.05 0.05 0.15 0.25}
     # Bus common-mode shift of the sensitivity search
-    variable common_shift 0.05
+    variable common_shift 0.025
     # The integration phase of the comparator is taken as 100 ps, so the noise bandwidth is 5 GHz
     variable noise_bandwidth 5e9
 }
@@ -142,7 +142,7 @@ xcore vdd vddclk 0 vgb vrt vrb inp inn ckp ckn cal
 # SAMPLING INSTANT AND STROBE
 # A replica of the switch with its source at each input level finds the gate level at which it
 # carries the crossing current, and the gate's falling edge crosses that level at the sampling
-# instant. The nominal instant is the falling zero crossing of CKP. The edge near 19 ns is taken
+# instant. The nominal instant is the falling zero crossing of CKP. The edge near 15 ns is taken
 # to keep the run short. The gate level then still lies some mV below its settled level, which
 # moves every crossing alike and leaves the slope and curve of the fit.
 proc model_parameters::instant_deck {path root netlist vdd vddclk} {
@@ -168,14 +168,14 @@ proc model_parameters::instant_deck {path root netlist vdd vddclk} {
     }
     puts $deck "reset"
     puts $deck "save xcore.gate ckn_source xcore.strobe"
-    puts $deck "tran 5p 20n 0 5p"
-    puts $deck "meas tran tclock when v(ckn_source)=0.6 rise=1 from=18.5n"
+    puts $deck "tran 5p 16n 0 5p"
+    puts $deck "meas tran tclock when v(ckn_source)=0.6 rise=1 from=14.5n"
     foreach index [bench::range 1 [llength $instant_levels]] {
-        puts $deck "meas tran tcross$index when v(xcore.gate)=\$level$index fall=1 from=18.5n to=19.5n"
+        puts $deck "meas tran tcross$index when v(xcore.gate)=\$level$index fall=1 from=14.5n to=15.5n"
         puts $deck "let instant$index = (tcross$index - tclock) * 1e12"
         puts $deck "echo \"instant$index = \$&instant$index\""
     }
-    puts $deck "meas tran tstrobe when v(xcore.strobe)=[expr {$vdd / 2}] rise=1 from=18.5n"
+    puts $deck "meas tran tstrobe when v(xcore.strobe)=[expr {$vdd / 2}] rise=1 from=14.5n"
     puts $deck "let strobe = (tstrobe - tclock) * 1e12"
     puts $deck "echo \"strobe = \$&strobe\""
     puts $deck ".endc\n.end"
@@ -231,8 +231,9 @@ proc model_parameters::noise_deck {path header netlist vdd} {
 }
 
 # CALIBRATION SEARCH
-# The engine's own successive approximation on the trim code with CAL high, one three-cycle
-# transient a bit, keeping a bit whose decision reads high.
+# The engine's own successive approximation on the trim code with CAL high, keeping a bit whose
+# decision reads high. Each bit is a two-cycle transient with the decision read in the second,
+# as the engine lets each code settle for cycles before its votes.
 proc model_parameters::calibration_deck {path header netlist vdd} {
     set half [expr {$vdd / 2}]
     set deck [open $path w]
@@ -247,9 +248,9 @@ proc model_parameters::calibration_deck {path header netlist vdd} {
         foreach k [bench::range 1 15] {
             puts $deck "alter vtrim[expr {6 * ($k - 1) + $bit}] dc = $vdd"
         }
-        puts $deck "tran 20p 6n 0 100p"
+        puts $deck "tran 20p 4n 0 100p"
         foreach k [bench::range 1 15] {
-            puts $deck "meas tran decision$k find v(out$k) at=5.9n"
+            puts $deck "meas tran decision$k find v(out$k) at=3.9n"
             puts $deck "if decision$k > $half"
             puts $deck "let code$k = code$k + [expr {1 << $bit}]"
             puts $deck "else"
@@ -299,23 +300,26 @@ proc model_parameters::run {directory root header netlist vdd vddclk seed} {
     noise_deck [file join $directory noise.sp] $mismatch $netlist $vdd
     calibration_deck [file join $directory calibration.sp] $mismatch $netlist $vdd
     search::search_deck [file join $directory middle.sp] $mismatch $netlist $vdd \
-        "crossclockflash trip points at code 32" [list [lrepeat $levels 32]] {middle}
-    set texts [bench::ngspice_all $directory {instant.sp middle.sp calibration.sp transfer.sp}]
+        "crossclockflash trip points at code 32" [list [lrepeat $levels 32]] {middle} {} {} 0.032 7
+    # Two decks run at a time, because the two samples of a corner run side by side.
     set figures {}
-    foreach text $texts {
+    foreach text [concat [bench::ngspice_all $directory {instant.sp middle.sp}] \
+                         [bench::ngspice_all $directory {calibration.sp transfer.sp}]] {
         set figures [dict merge $figures [bench::figures $text]]
     }
 
     # The step and the common-mode search start from each comparator's trip point at code 32 and
-    # reach 31.75 mV either side in seven steps instead of eight.
+    # reach 31.5 mV either side in six steps. Every search here ends within 0.25 mV, not the trim
+    # bench's 0.125 mV, to save transients.
     set middles [lmap k [bench::range 1 $levels] {expr {[figure $figures middle$k] / 1000.0}}]
     search::search_deck [file join $directory stepped.sp] $mismatch $netlist $vdd \
         "crossclockflash trip points at code 40" [list [lrepeat $levels 40]] {stepped} {} \
-        [lmap middle $middles {expr {$middle + 0.020}}] 0.016 7
+        [lmap middle $middles {expr {$middle + 0.020}}] 0.016 6
     search::search_deck [file join $directory common.sp] $mismatch $netlist $vdd \
         "crossclockflash trip points with the bus common mode shifted" [list [lrepeat $levels 32]] {shifted} \
-        [list $common_shift] $middles 0.016 7
-    foreach text [bench::ngspice_all $directory {stepped.sp common.sp noise.sp}] {
+        [list $common_shift] $middles 0.016 6
+    foreach text [concat [bench::ngspice_all $directory {stepped.sp common.sp}] \
+                         [bench::ngspice_all $directory {noise.sp}]] {
         set figures [dict merge $figures [bench::figures $text]]
     }
 
