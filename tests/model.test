@@ -6,7 +6,8 @@ source [file join $root scripts spectrum.tcl]
 source [file join $root scripts model_parameters.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_[pid]]
-file mkdir $scratch
+set images ${scratch}_images
+file mkdir $scratch $images
 set nominal [file join $root tests cases nominal.parameters]
 
 proc near {value expected tolerance} {
@@ -36,8 +37,8 @@ proc quantised {samples} {
 # RAMP BENCH
 # A parameter file that the model refuses stops the run with a message and a non-zero exit.
 proc ramp {parameters {conversions 1800}} {
-    global root scratch
-    set image [file join $scratch ramp_[incr ::ramp_count].vvp]
+    global root images
+    set image [file join $images ramp_[incr ::ramp_count].vvp]
     set sources [lmap name {model/flash_model.sv tests/model_ramp.sv} {file join $root $name}]
     exec iverilog -g2012 -Wall "-DPARAMETERS=\"$parameters\"" -Pmodel_ramp.CONVERSIONS=$conversions \
         -s model_ramp -o $image {*}$sources 2>@1
@@ -185,7 +186,7 @@ test fit-singular {equal abscissas cannot give a slope} -body {
 # SEED
 test header-seed {the run's seed replaces the header's} -body {
     set source [makeFile ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerCAP.lib cap_typ\n.option seed=1 reltol=1e-4" header.spice]
-    set target [file join $::scratch header_two.spice]
+    set target [file join $::images header_two.spice]
     model_parameters::header $source $target 2
     set channel [open $target r]
     set text [read $channel]
@@ -195,7 +196,7 @@ test header-seed {the run's seed replaces the header's} -body {
 
 test header-no-seed {a header without a seed fails} -body {
     set source [makeFile ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerCAP.lib cap_typ\n.option reltol=1e-4" noseed.spice]
-    model_parameters::header $source [file join $::scratch header_none.spice] 1
+    model_parameters::header $source [file join $::images header_none.spice] 1
 } -returnCodes error -match glob -result {*sets no seed*}
 
 # MODEL ON A SLOW RAMP
@@ -255,5 +256,5 @@ test parameters-comments {comments and blank lines are read past} -body {
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
-file delete -force $scratch
+file delete -force $scratch $images
 exit [expr {$failed > 0}]

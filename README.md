@@ -36,8 +36,9 @@ the whole `.ci/run` on a clean clone of commit c3f9008 with an empty HOME (`sign
 `signoff/crossclockflash.toml`), which took 61.3 minutes on 8 cores. The clean CI of commit
 455b3de, which changes documents alone after it, gave the same values. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter and trim runs use the
-kit's mismatch libraries with fixed seeds. Nothing is extracted from a layout yet, and the
-real-number model is not built.
+kit's mismatch libraries with fixed seeds. Nothing is extracted from a layout yet. The
+real-number model and its bench were built after that run, and their figures, from the model
+with parameters from schematic block runs, are in `doc/model.rst`.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
