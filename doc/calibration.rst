@@ -93,3 +93,7 @@ make each test at C - 1/2, and fails on any unknown output after time zero.
      - the stored codes and DONE, no FAULT
    * - A garbled rounding case, a malformed and a missing case file
      - each fails
+
+The logic bench runs the engine and the encoder on the real-number model, with comparator offsets
+inside and past both ends of the trim range, and holds the codes to the rounding and the FAULT
+word to the codes at 0 and 63 (``doc/logic.rst``).

@@ -76,7 +76,8 @@ these cases.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
-comparisons in `doc/tolerance.rst`, and the CPU time of every bench and corner in `doc/cpu.rst`.
+comparisons in `doc/tolerance.rst`, the logic's bench on the model in `doc/logic.rst`, and the CPU
+time of every bench and corner in `doc/cpu.rst`.
 
 ## Sign-off
 
