@@ -48,7 +48,10 @@ if {[catch {
         }
     }
     set image [file join $directory logic_bench.vvp]
-    puts [exec iverilog -g2012 -Wall -s logic_bench -o $image {*}$sources 2>@1]
+    set messages [exec iverilog -g2012 -Wall -s logic_bench -o $image {*}$sources 2>@1]
+    if {$messages ne ""} {
+        puts $messages
+    }
 
     # RUN
     # The model opens its parameter file by a plain name, so vvp runs in the run folder.
