@@ -112,7 +112,8 @@ Results
 
 ``signoff sim signoff/crossclockflash.toml logic --corner tt`` gave the figures below, from the
 model with its nominal parameter set and the channels' offsets. The model's comparator noise is an
-estimate (noise_v of 0.5 mV in the nominal set). The run took 65 CPU seconds.
+estimate (noise_v of 0.5 mV in the nominal set). Two such runs on a shared machine took 65 and
+92 CPU seconds.
 
 .. list-table::
    :header-rows: 1
