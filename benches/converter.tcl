@@ -3,6 +3,7 @@ source [file join $root scripts bench.tcl]
 source [file join $root scripts conversions.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root scripts cpu.tcl]
+source [file join $root scripts model.tcl]
 
 set directory [bench::environment DIR]
 set vdd [bench::environment VDD]
@@ -29,6 +30,13 @@ set common 0.05
 
 bench::prepare $directory
 bench::mismatch_header [bench::environment HEADER] [file join $directory header_mismatch.spice]
+
+# MODEL BLOCK RUNS
+# The model's block simulations of this corner and seed run beside the converter's own runs.
+set model_directory [file join $directory model]
+file mkdir $model_directory
+set block_runs [model::start_parameters $root $model_directory [bench::environment HEADER] \
+    [bench::environment NETLIST] $vdd $vddclk [bench::environment SEED]]
 
 # CORE
 # Supplies and references through 10 ohm, clock and input through 50 ohm, and the core with its logic.
@@ -263,6 +271,27 @@ if {[lindex $pairs 0 1] != 0 || [lindex $pairs end 1] != 15} {
 }
 set result [linearity::figures $pairs]
 
+# MODEL RAMP
+# The model calibrates itself and takes a ramp of 0.5 mV steps with the parameters of this
+# corner's block runs. ngspice's devices are silent in transient, so the model's noise is set to
+# zero beside the transistors. Its comparators carry the block runs' own mismatch draw, so each
+# side's transitions hold its own calibration residuals.
+set parameters [model::finish_parameters $block_runs $model_directory]
+set channel [open $parameters r]
+set text [read $channel]
+close $channel
+if {[regsub -line {^noise_v .*$} $text {noise_v 0} text] != 1} {
+    error "converter: $parameters gives no noise_v"
+}
+set quiet [file join $model_directory quiet.parameters]
+set channel [open $quiet w]
+puts -nonewline $channel $text
+close $channel
+set ramp_file [file join $model_directory ramp.txt]
+model::run $root $model_directory $quiet [bench::environment SEED] $ramp_file +ramp
+set model_transitions [linearity::transitions [model::read_ramp $ramp_file]]
+set agreement [model::agreement [dict get $result transitions] $model_transitions $lsb]
+
 puts "codes = [dict get $result codes]"
 puts "inl_lsb = [format %.4f [dict get $result inl_lsb]]"
 puts "dnl_lsb = [format %.4f [dict get $result dnl_lsb]]"
@@ -284,6 +313,10 @@ foreach k [bench::range 1 15] {
 foreach k [bench::range 1 14] {
     puts "dnl_${k}_lsb = [format %.4f [lindex [dict get $result dnl] [expr {$k - 1}]]]"
 }
+foreach k [bench::range 1 15] {
+    puts "model_transition_${k}_mv = [format %.2f [expr {1000 * [lindex $model_transitions [expr {$k - 1}]]}]]"
+}
+puts "agreement_lsb = [format %.4f $agreement]"
 puts "calibration_cpu_s = [format %.1f [lindex $run_seconds 0]]"
 puts "segment_cpu_s = [format %.1f [tcl::mathfunc::max {*}[lrange $run_seconds 1 end]]]"
 puts "cpu_s = [bench::cpu_seconds]"

@@ -4,6 +4,7 @@ source [file join $root scripts conversions.tcl]
 source [file join $root scripts search.tcl]
 source [file join $root scripts model_parameters.tcl]
 source [file join $root scripts spectrum.tcl]
+source [file join $root scripts model.tcl]
 
 set samples 256
 set bin 127
@@ -26,17 +27,8 @@ if {[catch {
     puts [format "offset_largest_mv = %.3f" [tcl::mathfunc::max {*}$offsets]]
 
     # TONE
-    set sources [lmap file {model/flash_model.sv model/tone_bench.sv rtl/calibration.sv rtl/encoder.sv rtl/converter_logic.sv} {
-        file join $root $file
-    }]
-    set image [file join $directory tone.vvp]
-    exec iverilog -g2012 -Wall "-DPARAMETERS=\"$path\"" -DSEED=$seed -s tone_bench -o $image {*}$sources 2>@1
     set codes [file join $directory codes.txt]
-    set log [exec vvp -n $image +codes=$codes 2>@1]
-    puts $log
-    if {![string match "*\$finish called*" $log]} {
-        error "model: the tone bench did not finish"
-    }
+    puts [model::run $root $directory $path $seed $codes]
 
     # FIGURES
     set values [spectrum::read_samples $codes]

@@ -130,7 +130,7 @@ Bench
 -----
 
 ``benches/model.tcl`` runs the block simulations, writes ``model.parameters`` in the run folder,
-and runs ``model/tone_bench.sv`` in Icarus with the model and ``rtl/converter_logic.sv``. The
+and runs ``model/converter_bench.sv`` in Icarus with the model and ``rtl/converter_logic.sv``. The
 bench resets the logic, calibrates with CAL_START, and keeps 256 codes of D[3:0] of a tone in bin
 127 of 256 at 500 MS/s (248.0 MHz), 0.8 Vpp differential at a common mode of 0.05 V. The
 measurement beside the SFDR in ``scripts/spectrum.tcl`` shares its DFT and prints ``enob``,

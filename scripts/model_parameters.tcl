@@ -395,3 +395,23 @@ proc model_parameters::write {path parameters} {
     }
     close $channel
 }
+
+# COMMAND
+# tclsh scripts/model_parameters.tcl ROOT DIRECTORY HEADER NETLIST VDD VDDCLK SEED writes
+# DIRECTORY/model.parameters, for a bench that runs the block simulations beside its own.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 7} {
+        puts stderr "usage: tclsh scripts/model_parameters.tcl ROOT DIRECTORY HEADER NETLIST VDD VDDCLK SEED"
+        exit 2
+    }
+    lassign $argv root directory header netlist vdd vddclk seed
+    source [file join $root scripts bench.tcl]
+    source [file join $root scripts search.tcl]
+    if {[catch {
+        set parameters [model_parameters::run $directory $root $header $netlist $vdd $vddclk $seed]
+        model_parameters::write [file join $directory model.parameters] $parameters
+    } message]} {
+        puts stderr "model_parameters: $message"
+        exit 1
+    }
+}

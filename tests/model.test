@@ -4,6 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts spectrum.tcl]
 source [file join $root scripts model_parameters.tcl]
+source [file join $root scripts model.tcl]
+source [file join $root scripts linearity.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_[pid]]
 set images ${scratch}_images
@@ -253,6 +255,62 @@ test parameters-comments {comments and blank lines are read past} -body {
     lassign [ramp [edited comments.parameters {"" "# trailing comment" "   "}] 5] status output
     list $status [regexp {conversion 4 } $output]
 } -result {0 1}
+
+# CALIBRATED RAMP AND AGREEMENT
+test calibrated-ramp {after its own calibration the quiet nominal set sits half a step low, a conversion late reads 0.5 mV high} -body {
+    set quiet [replaced quiet.parameters {^noise_v .*$} "noise_v 0"]
+    set directory [file join $images calibrated]
+    file mkdir $directory
+    set record [file join $directory ramp.txt]
+    model::run $root $directory $quiet 1 $record +ramp
+    set pairs [model::read_ramp $record]
+    set levels [linearity::transitions $pairs]
+    set errors [lmap k [bench::range 1 15] level $levels {expr {$level - ($k - 8) * 0.05}}]
+    set mean [expr {[tcl::mathop::+ {*}$errors] / 15.0}]
+    list [llength $pairs] [lindex $pairs 0] [near $mean [expr {-0.00065 / 0.9}] 0.00015]
+} -result {1800 {-0.450000 0} 1}
+
+test run-missing-parameters {a parameter file that does not exist fails before the run} -body {
+    model::run $root $images [file join $scratch none.parameters] 1 [file join $images none.txt]
+} -returnCodes error -match glob -result {*cannot read*none.parameters*}
+
+test ramp-record-read {inputs and codes come back in order} -body {
+    model::read_ramp [makeFile "-0.450000 0\n-0.449500 0\n\n-0.449000 1\n" record.txt]
+} -result {{-0.450000 0} {-0.449500 0} {-0.449000 1}}
+
+test ramp-record-garbled {a line with a word for its code fails} -body {
+    model::read_ramp [makeFile "-0.450000 0\n-0.449500 x\n" garbled_record.txt]
+} -returnCodes error -match glob -result {*line 2 is not an input and a code*}
+
+test ramp-record-empty {an empty record fails} -body {
+    model::read_ramp [makeFile "" empty_record.txt]
+} -returnCodes error -match glob -result {*holds no conversion*}
+
+test ramp-record-absent {a missing record fails} -body {
+    model::read_ramp [file join $scratch absent_record.txt]
+} -returnCodes error -match glob -result {*cannot read ramp file*}
+
+test agreement-known {transitions 10 mV apart at the worst read 0.2 LSB} -body {
+    format %.4f [model::agreement {-0.35 0.0 0.35} {-0.352 0.010 0.349} 0.05]
+} -result 0.2000
+
+test agreement-orders {the worst is the same in either order and in either list} -body {
+    lmap value [list [model::agreement {0.010 0.0} {0.0 0.0} 0.05] [model::agreement {0.0 0.010} {0.0 0.0} 0.05] \
+        [model::agreement {0.0 0.0} {0.0 0.010} 0.05]] {format %.4f $value}
+} -result {0.2000 0.2000 0.2000}
+
+test agreement-unequal {lists of unequal length fail} -body {
+    model::agreement {0.0 0.05} {0.0} 0.05
+} -returnCodes error -match glob -result {*2 transistor transitions against 1*}
+
+test agreement-garbled {a transition that is not a number fails} -body {
+    model::agreement {0.0 abc} {0.0 0.05} 0.05
+} -returnCodes error -match glob -result {*is not a number*}
+
+test parameters-command-usage {the block-run command with too few arguments exits with its usage} -body {
+    list [catch {exec tclsh [file join $root scripts model_parameters.tcl] $root $scratch} message] \
+        [string match "*usage:*" $message]
+} -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

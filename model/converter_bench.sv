@@ -1,8 +1,9 @@
-// Near-Nyquist tone through the model and the converter logic after its calibration.
+// Near-Nyquist tone or slow ramp through the model and the converter logic after its calibration.
 // Icarus passes no module parameter on to a string parameter below it, so the parameter file and
-// the seed come as macros (PARAMETERS, SEED) and the code file as the plusarg +codes=PATH.
+// the seed come as macros (PARAMETERS, SEED), the code file as the plusarg +codes=PATH, and +ramp
+// chooses the ramp.
 `timescale 1ps/1ps
-module tone_bench;
+module converter_bench;
 
   localparam real PERIOD_PS    = 2000.0;
   localparam int  SAMPLES      = 256;
@@ -13,6 +14,9 @@ module tone_bench;
   localparam real UPDATE_PS    = 2.0;
   localparam int  DONE_LIMIT   = 200;    // cycles from CAL_START
   localparam int  SETTLE       = 8;      // cycles after DONE before the first code is kept
+  localparam real RAMP_LOW_V   = -0.45;  // differential
+  localparam real RAMP_STEP_V  = 0.0005; // a conversion
+  localparam int  RAMP_COUNT   = 1800;
 
   real         inp;
   real         inn;
@@ -51,15 +55,28 @@ module tone_bench;
     .code      (code)
   );
 
-  // CLOCK AND TONE
+  // CLOCK AND STIMULUS
+  // The ramp moves one step a conversion, so conversion n of the record samples RAMP_LOW_V + n steps
+  // at its nominal instant, and its start waits for the record.
   always #(PERIOD_PS / 2) clock = ~clock;
+
+  bit  ramp;
+  real ramp_start_ps = -1.0;
 
   initial begin
     real frequency;
+    real difference;
+    ramp = $test$plusargs("ramp");
     frequency = BIN / (SAMPLES * PERIOD_PS);
     forever begin
-      inp = COMMON_V + AMPLITUDE_V * $sin(2.0 * 3.14159265358979 * frequency * $realtime + PHASE);
-      inn = 2.0 * COMMON_V - inp;
+      if (!ramp)
+        difference = 2.0 * AMPLITUDE_V * $sin(2.0 * 3.14159265358979 * frequency * $realtime + PHASE);
+      else if (ramp_start_ps < 0.0)
+        difference = RAMP_LOW_V;
+      else
+        difference = RAMP_LOW_V + RAMP_STEP_V * ($realtime - ramp_start_ps) / PERIOD_PS;
+      inp = COMMON_V + difference / 2.0;
+      inn = COMMON_V - difference / 2.0;
       #(UPDATE_PS);
     end
   end
@@ -69,24 +86,34 @@ module tone_bench;
   int    file;
 
   initial begin
-    if (!$value$plusargs("codes=%s", path)) $fatal(1, "tone_bench: no +codes=PATH");
+    if (!$value$plusargs("codes=%s", path)) $fatal(1, "converter_bench: no +codes=PATH");
     #6000 reset_n = 1'b1;
     #14000 cal_start = 1'b1;
     #3000 cal_start = 1'b0;
     for (int n = 0; n < DONE_LIMIT && done !== 1'b1; n++) @(posedge clkout);
-    if (done !== 1'b1) $fatal(1, "tone_bench: calibration did not finish within %0d cycles", DONE_LIMIT);
+    if (done !== 1'b1) $fatal(1, "converter_bench: calibration did not finish within %0d cycles", DONE_LIMIT);
     for (int k = 0; k < 15; k++)
       $display("trim_code_%0d = %0d", k + 1, trim[6 * k +: 6]);
     $display("fault_count = %0d", $countones(fault));
     repeat (SETTLE) @(posedge clkout);
 
     file = $fopen(path, "w");
-    if (file == 0) $fatal(1, "tone_bench: cannot write %s", path);
-    for (int n = 0; n < SAMPLES; n++) begin
-      @(posedge clkout);
-      #1;
-      if ($isunknown(code)) $fatal(1, "tone_bench: D is unknown at sample %0d", n);
-      $fdisplay(file, "%0d", code);
+    if (file == 0) $fatal(1, "converter_bench: cannot write %s", path);
+    if (ramp) begin
+      @(negedge clock) ramp_start_ps = $realtime;
+      for (int n = 0; n < RAMP_COUNT; n++) begin
+        @(posedge clkout);
+        #1;
+        if ($isunknown(code)) $fatal(1, "converter_bench: D is unknown at conversion %0d", n);
+        $fdisplay(file, "%.6f %0d", RAMP_LOW_V + RAMP_STEP_V * n, code);
+      end
+    end else begin
+      for (int n = 0; n < SAMPLES; n++) begin
+        @(posedge clkout);
+        #1;
+        if ($isunknown(code)) $fatal(1, "converter_bench: D is unknown at sample %0d", n);
+        $fdisplay(file, "%0d", code);
+      end
     end
     $fclose(file);
     $finish;
