@@ -74,6 +74,18 @@ proc bench::mismatch_header {source target} {
     close $channel
 }
 
+# The seed that a header's options give its run.
+proc bench::header_seed {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set seeds [regexp -all -inline -nocase -line {^\.options?\s.*\mseed=(\d+)} $text]
+    if {[llength $seeds] != 2} {
+        error "bench: $path sets no seed, or more than one"
+    }
+    return [lindex $seeds 1]
+}
+
 proc bench::ngspice {directory deck} {
     return [lindex [ngspice_all $directory [list $deck]] 0]
 }

@@ -25,6 +25,31 @@ test logic-missing {a project without compiled logic fails} -body {
     bench::logic_image [file join $scratch None] [file join $scratch Run]
 } -returnCodes error -match glob -result {*no compiled logic*}
 
+proc header {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test seed-read {the seed of the options line is read} -body {
+    bench::header_seed [header one.spice ".lib models.lib mos_tt\n.option seed=17 reltol=1e-4\n"]
+} -result 17
+
+test seed-options {the plural options line gives its seed too} -body {
+    bench::header_seed [header plural.spice ".options reltol=1e-4 seed=3\n"]
+} -result 3
+
+test seed-none {a header without a seed fails} -body {
+    bench::header_seed [header none.spice ".option reltol=1e-4\n"]
+} -returnCodes error -match glob -result {*sets no seed*}
+
+test seed-two {a header with two seeds fails} -body {
+    bench::header_seed [header two.spice ".option seed=1\n.options seed=2\n"]
+} -returnCodes error -match glob -result {*more than one*}
+
 file delete -force $scratch
 
 cleanupTests
