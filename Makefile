@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl engine test converter clean
+.PHONY: all netlist rtl engine test converter plots clean
 
 all: netlist rtl
 
@@ -24,6 +24,11 @@ test: netlist
 
 converter: all
 	signoff sim signoff/crossclockflash.toml converter --corner tt
+
+# The datasheet's plots need gnuplot, a converter run's log (CONVERTER_LOG), a model run's codes
+# (MODEL_CODES) and the title that names the runs (PLOT_TITLE).
+plots:
+	tclsh scripts/plots.tcl "$(CONVERTER_LOG)" "$(MODEL_CODES)" "$(PLOT_TITLE)" doc/plots
 
 # xschem wants an .xschem folder in HOME, which an empty HOME in CI lacks
 build/%.spice: cells/%.sch | build
