@@ -116,6 +116,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = [file join $directory make_tracks.tcl]
 export FASTROUTE_TCL = [file join $directory fastroute.tcl]
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export DONT_USE_CELLS = sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 "
 
 # ROUTED TIMING
