@@ -1,0 +1,187 @@
+Logic through the stock flow
+============================
+
+The converter logic (``rtl/converter_logic.sv``, the calibration engine and the output encoder) is
+taken through OpenROAD-flow-scripts on the ihp-sg13g2 platform from synthesis to detailed routing
+by ``benches/flow.tcl``. The bench writes the design configuration, the SDC and two small Tcl
+files for tracks and global routing into its run folder, runs ``make route`` with ``WORK_HOME`` in
+that folder, and then times the routed block in one OpenROAD session. It prints
+``route_violations``, ``setup_slack_ns`` and ``hold_slack_ns`` (each the worst of the slow and
+fast corners), the slack of each corner and ``cpu_s``. A failed step, a missing report, a
+warning of ``check_setup`` or a figure that does not parse stops it with a non-zero exit. The
+parsing is tested in ``tests/flow.test``.
+
+Synthesis with ``read_slang`` gives about 1,150 cells, of which 153 are flip-flops.
+
+Encoder timing
+--------------
+
+The encoder counts the ones of the bubble-corrected thermometer code. THERM leaves the logic 1 ns
+of the cycle, and at the slow corner with the derate the whole count took 2.67 ns, so the first
+routed run (commit d83846b) missed setup by 1.36 ns on this path. The count is now made in three
+groups of five levels ahead of the register, and the three group counts are added after it. D
+still changes on the edge that captures THERM, and it must settle within the rest of the cycle,
+which the outputs are given. For 40,000 clock cycles in Icarus, the first 32,768 of them every THERM
+word once, D of the split encoder equals D of the former one at every cycle.
+
+Constraints
+-----------
+
+The clock is ``clock`` (CLKOUT) at 2 ns. Every port is driven by ``sg13g2_buf_4`` and every output
+carries 10 fF. A derate of 0.95 early and 1.05 late is set on cell and net delays in the SDC, so
+the flow's own repair sees it as well, and the bench fails unless the constraints read back from
+the timer carry both factors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Input or output delay, max and min
+     - Reason
+   * - decision[14:0] (THERM[15:1])
+     - 1.0 ns and 0 ns
+     - THERM settles 1 ns before CLKOUT and is taken to hold until CLKOUT and no longer
+   * - cal_start, reset_n
+     - 0.5 ns and 0 ns
+     - the engine takes both on the next edge, so whatever drives them must launch them from
+       CLKOUT and reach the macro within 0.5 ns
+   * - stored[89:0], restore
+     - false path
+     - set before reset ends and held from then on
+   * - trim[89:0], cal, done, fault[14:0], code[3:0] (TRIM, CAL, DONE, FAULT, D)
+     - 0 ns and 0 ns
+     - the outputs have the rest of the cycle
+
+Every delay counts from CLKOUT at the clock port, so the clock tree (about 0.5 ns at the slow
+corner) adds to the setup budget of the inputs and to the hold that they need. The window of
+CAL_START and RST_N is our own requirement on the logic that drives them, not a figure of the
+analog core. Recovery and removal of the asynchronous reset are timed with it.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - the flow repairs both corners, from the platform's SLOW_LIB_FILES (1.08 V, 125 C) and
+       FAST_LIB_FILES (1.32 V, -40 C)
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     - hold repair aims above zero
+   * - DONT_USE_CELLS
+     - the three sg13g2_dlygate4 cells, beside the platform's list
+     - a delay cell of 0.7 ns at the slow corner, placed for hold where THERM also feeds the
+       encoder, cost that path its setup
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 30 %, 0.65
+     - at 40 % the detailed router started from 678 violations on Metal2 and Metal3
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - MAKE_TRACKS
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3
+     - less congestion ahead of the detailed router
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells
+   * - NUM_CORES
+     - 1
+     - one thread for every tool
+
+The routed block is extracted with the platform's OpenRCX rules, which have one nominal corner, so
+both Liberty corners are timed on the same parasitics and the derate covers the nets as well.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/crossclockflash.toml flow --corner tt``, with the
+routed layout of the logic extracted by OpenRCX.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - d83846b, slow
+     - d83846b, fast
+     - 4dd71d0, slow
+     - 4dd71d0, fast
+   * - Detailed router violations after routing
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Setup slack, ns
+     - at least 0
+     - -1.3641
+     - 0.0652
+     - -0.0580
+     - 0.6044
+   * - Hold slack, ns
+     - at least 0
+     - 0.0491
+     - 0.0173
+     - 0.1076
+     - 0.0355
+   * - CPU, s
+     - 900
+     - 350.2
+     - 350.2
+     - 397.1
+     - 397.1
+
+The CPU time is that of the whole bench, the flow and the timing run together, so both corner
+columns give it. It is 6.6 minutes at 4dd71d0 against the budget of 15, and the detailed router takes
+most of it. A run of the settings of d83846b in another folder gave the same slack and violation
+figures.
+
+Setup at the slow corner
+------------------------
+
+The routing and hold rows are met, and the setup row is not. At 4dd71d0 the worst path runs from
+a register of the group counts through the final addition to D[3]. The clock reaches that
+register 0.55 ns after CLKOUT, its output is valid 0.33 ns later, and the addition and the output
+buffer take 1.18 ns, so D settles 2.058 ns after CLKOUT, 0.058 ns into the next cycle. The paths
+from THERM into the group counts (-0.03 ns) and into the engine's trim codes (-0.02 ns) are as
+close. THERM paths need about 0.5 ns at the slow corner before they may reach a register, because
+the hold window of THERM ends at CLKOUT and the clock tree comes after it, and the hold repair pads
+them at nets that the long paths share. The logic between THERM and D, both halves of the count and
+this padding, fills the 3 ns from THERM to the edge after the one that captures it to within a few
+tens of picoseconds, so the split point does not buy margin. The row stays in ``signoff/pending``
+with this figure.
+
+Runs outside CI
+---------------
+
+The following ran with the same bench in folders of their own, on RTL or settings that were not
+kept:
+
+- With CAL_START in THERM's window of 1.0 ns, the start reached the more than a hundred flops that
+  it loads 0.03 ns late, and the hold repair left the paths from THERM into the vote counters
+  0.25 ns short at the slow corner.
+- An encoder that reads the top of the corrected levels as a one-hot word met the THERM path. It
+  reads the same code for every THERM word that is a thermometer code after bubble correction,
+  but not for the others. The engine test ``rounding`` reads D with every comparator balanced at
+  zero input, where THERM alternates, and expects the count of 8, so that encoder fails it.
+- The whole count written as a balanced tree of adders was no shorter than the chain (1.97 ns
+  short before repair against 1.77 ns), because ABC restructures it either way.
+  ABC_CLOCK_PERIOD_IN_PS at 700 ps gave the same cell count and area.
+- The count split into levels 1 to 10 and 11 to 15, with the delay cells still in use, missed
+  setup by 0.77 ns at the slow corner.
+- The split into three groups with the delay cells in use missed setup by 0.10 ns at the slow
+  corner on a THERM path through a 0.70 ns delay cell, and hold by 0.05 ns.
+- At 4dd71d0, ports left without buffers (DONT_BUFFER_PORTS) missed setup by 0.12 ns on the
+  engine's trim update, a setup margin of 0.1 ns for the repair (SETUP_SLACK_MARGIN) by 0.18 ns,
+  and both together by 0.20 ns, each on a path that met in the committed run.

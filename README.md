@@ -77,6 +77,8 @@ these cases.
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
 comparisons in `doc/tolerance.rst`, and the CPU time of every bench and corner in `doc/cpu.rst`.
+The logic's run through the stock OpenROAD flow, with its slack at the slow and fast corners, is
+in `doc/flow.rst`.
 
 ## Sign-off
 
