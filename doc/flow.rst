@@ -11,7 +11,8 @@ fast corners), the slack of each corner and ``cpu_s``. A failed step, a missing 
 warning of ``check_setup`` or a figure that does not parse stops it with a non-zero exit. The
 parsing is tested in ``tests/flow.test``.
 
-Synthesis with ``read_slang`` gives about 1,150 cells, of which 153 are flip-flops.
+Synthesis with ``read_slang`` gives 1,177 cells at 4dd71d0, of which 158 are flip-flops (17,550
+um2), and after repair and routing the cells cover 23,150 um2, 40 % of the core.
 
 Encoder timing
 --------------
@@ -185,3 +186,6 @@ kept:
 - At 4dd71d0, ports left without buffers (DONT_BUFFER_PORTS) missed setup by 0.12 ns on the
   engine's trim update, a setup margin of 0.1 ns for the repair (SETUP_SLACK_MARGIN) by 0.18 ns,
   and both together by 0.20 ns, each on a path that met in the committed run.
+- Buffers on the input ports alone (BUFFER_PORTS_ARGS = -inputs) met the path to D but missed
+  setup by 0.097 ns from THERM into the group counts. With HOLD_SLACK_MARGIN at 0.02 ns as well,
+  the worst was the engine's update of the trim codes from its phase register, 0.048 ns short.
