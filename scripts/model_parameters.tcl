@@ -406,6 +406,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv root directory header netlist vdd vddclk seed
     source [file join $root scripts bench.tcl]
+    source [file join $root scripts conversions.tcl]
     source [file join $root scripts search.tcl]
     if {[catch {
         set parameters [model_parameters::run $directory $root $header $netlist $vdd $vddclk $seed]
