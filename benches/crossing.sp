@@ -185,8 +185,8 @@ set levelhigh = "$&gatehigh"
 
 * ngspice adds analysis time up until a reset, and the printed totals are summed afterwards
 reset
-save xcore.gate ckn_source xcore.strobe i(vddclk)
-tran 5p 40n 0 5p
+save xcore.gate ckn_source xcore.strobe clkout i(vddclk)
+tran 5p 41.5n 0 5p
 rusage time
 
 * CROSSINGS
@@ -224,6 +224,12 @@ meas tran tstrobe when v(xcore.strobe)=half rise=1 from=thigh
 let strobe_after_latest = (tstrobe - tlow) * 1e12
 let strobe_after_earliest = (tstrobe - thigh) * 1e12
 
+* CLKOUT
+* The logic's timing takes THERM against the CLKOUT edge that captures it.
+meas tran tclkout when v(clkout)=half rise=1 from=thigh
+let clkout_after_latest = (tclkout - tlow) * 1e12
+let clkout_after_earliest = (tclkout - thigh) * 1e12
+
 * GATE LEVELS
 meas tran gatemax max v(xcore.gate) from=38n to=40n
 meas tran gatemin min v(xcore.gate) from=38n to=40n
@@ -247,6 +253,8 @@ echo "slope_min_v_per_ns = $&slope_min"
 echo "edge_sfdr_db = $&edge_sfdr"
 echo "strobe_delay_ps = $&strobe_after_latest"
 echo "strobe_delay_ps = $&strobe_after_earliest"
+echo "clkout_after_latest_ps = $&clkout_after_latest"
+echo "clkout_after_earliest_ps = $&clkout_after_earliest"
 echo "gate_high_v = $&gatemax"
 echo "gate_low_v = $&gatemin"
 echo "gate_mid_v = $&gatemean"

@@ -63,10 +63,13 @@ set_max_fanout 8 [current_design]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# THERM settles 1 ns before CLKOUT and holds at least until it
+# THERM settles within 450 ps of STROBE and 800 ps of decision after the instant, and changes no
+# sooner than the next STROBE, 250 ps after the next instant. CLKOUT rises 1.37 to 1.48 ns after the
+# instant (signoff sim of crossing at tt), so THERM settles by 1.88 ns after a CLKOUT edge and holds
+# until 0.77 ns after the next.
 set therm [get_ports {decision[*]}]
-set_input_delay -clock clock -max 1.0 $therm
-set_input_delay -clock clock -min 0.0 $therm
+set_input_delay -clock clock -max 1.88 $therm
+set_input_delay -clock clock -min 0.77 $therm
 
 # CAL_START and RST_N must be launched by CLKOUT and arrive within 0.5 ns, because the engine takes both on the next edge
 set control [get_ports {cal_start reset_n}]

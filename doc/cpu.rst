@@ -74,3 +74,30 @@ loading the matrix, 5.2 s to factoring and 1.8 s to solving. The step took 977 a
 rejected time points with 5289 iterations. Without the logic's bridges and with the trim codes
 from DC sources it took 938 accepted and 447 rejected points and 97 s. The segment's cost is
 therefore the evaluation of its PSP transistors, about 1,260 of them, 1,185 in the comparators.
+
+Benches added after that run
+----------------------------
+
+The model, logic and flow benches and the converter's model runs were added after the clean CI of
+455b3de and have not yet run in a whole CI. Their CPU comes from ``signoff sim`` runs at one
+corner each, with few other runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes
+     - Run
+   * - model, samples 1 and 2
+     - 8.3, 8.8 at tt, 8.1, 7.9 at ss_cold, 9.0, 9.1 at ff_hot
+     - ``signoff sim`` of model at each corner, both samples side by side
+   * - logic
+     - 1.0
+     - ``signoff sim`` of logic
+   * - converter, with the model's block runs and ramp
+     - 33.9 at tt
+     - ``signoff sim`` of converter at tt
+
+The planted fault ``hold_mirror_tenth`` reruns the model bench at every corner and sample, so it
+adds about as much again as the model bench. The longest single run of the model bench is its
+sampling-instant deck, about 3 CPU minutes.

@@ -465,3 +465,22 @@ The converter was too long for one run
   alone, and the ramp runs in four segments side by side with the codes that the engine found. A
   check with two decks that differ only in sources and bridges gave the same mismatch draws to six
   digits, since ngspice draws them per device in the order of the netlist.
+
+Logic and model
+---------------
+
+The encoder's count missed setup at the slow corner
+  The ones count of the fifteen corrected levels took 2.67 ns at the slow corner with the 5 %
+  derate, and the first routed run of the logic missed setup by 1.36 ns on it (``signoff sim`` of
+  flow). The count is now made in three groups of five ahead of the register and the groups are
+  added after it, which gives the same D at every cycle in Icarus. That run took THERM to settle
+  1 ns before CLKOUT and missed setup by 0.058 ns. With the window that the comparators and
+  CLKOUT give, THERM settles only 0.12 ns before CLKOUT and the paths from THERM into the engine
+  and the group counts miss by 0.84 ns. A capture register on THERM is the fix, and the row stays
+  in ``signoff/pending`` until it is built.
+
+The planted follower fault is not seen at ss_cold
+  With the hold buffer's current sources cut to a tenth, the model's ENOB falls below 3.6 bits at
+  tt and ff_hot but stays at 3.76 at ss_cold (``signoff sim`` of model on a patched copy). The
+  model takes the follower's DC transfer, whose gain the fault hardly moves, and sees the fault
+  only through the bus common mode falling below the taps. No fix is made yet.

@@ -40,8 +40,10 @@ the timer carry both factors.
      - Input or output delay, max and min
      - Reason
    * - decision[14:0] (THERM[15:1])
-     - 1.0 ns and 0 ns
-     - THERM settles 1 ns before CLKOUT and is taken to hold until CLKOUT and no longer
+     - 1.88 ns and 0.77 ns
+     - THERM settles within 450 ps of STROBE and 800 ps of decision after the sampling instant,
+       and changes no sooner than the next STROBE, 250 ps after the next instant. CLKOUT rises
+       1.37 to 1.48 ns after the instant (``signoff sim`` of crossing at tt)
    * - cal_start, reset_n
      - 0.5 ns and 0 ns
      - the engine takes both on the next edge, so whatever drives them must launch them from
@@ -107,7 +109,9 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/crossclockflash.toml flow --corner tt``, with the
-routed layout of the logic extracted by OpenRCX.
+routed layout of the logic extracted by OpenRCX. The first two runs took THERM to settle 1.0 ns
+after a CLKOUT edge and to change at the edge itself. The third takes the window that the analog
+core gives (Constraints above) on the RTL of 4dd71d0.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +122,11 @@ routed layout of the logic extracted by OpenRCX.
      - d83846b, fast
      - 4dd71d0, slow
      - 4dd71d0, fast
+     - THERM window, slow
+     - THERM window, fast
    * - Detailed router violations after routing
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -130,38 +138,43 @@ routed layout of the logic extracted by OpenRCX.
      - 0.0652
      - -0.0580
      - 0.6044
+     - -0.8389
+     - -0.2517
    * - Hold slack, ns
      - at least 0
      - 0.0491
      - 0.0173
      - 0.1076
      - 0.0355
+     - 0.1913
+     - 0.0677
    * - CPU, s
      - 900
      - 350.2
      - 350.2
      - 397.1
      - 397.1
+     - 299.7
+     - 299.7
 
 The CPU time is that of the whole bench, the flow and the timing run together, so both corner
-columns give it. It is 6.6 minutes at 4dd71d0 against the budget of 15, and the detailed router takes
-most of it. A run of the settings of d83846b in another folder gave the same slack and violation
-figures.
+columns give it. It is 5 to 6.6 minutes against the budget of 15, and the detailed router takes
+most of it.
 
-Setup at the slow corner
-------------------------
+Setup
+-----
 
-The routing and hold rows are met, and the setup row is not. At 4dd71d0 the worst path runs from
-a register of the group counts through the final addition to D[3]. The clock reaches that
-register 0.55 ns after CLKOUT, its output is valid 0.33 ns later, and the addition and the output
-buffer take 1.18 ns, so D settles 2.058 ns after CLKOUT, 0.058 ns into the next cycle. The paths
-from THERM into the group counts (-0.03 ns) and into the engine's trim codes (-0.02 ns) are as
-close. THERM paths need about 0.5 ns at the slow corner before they may reach a register, because
-the hold window of THERM ends at CLKOUT and the clock tree comes after it, and the hold repair pads
-them at nets that the long paths share. The logic between THERM and D, both halves of the count and
-this padding, fills the 3 ns from THERM to the edge after the one that captures it to within a few
-tens of picoseconds, so the split point does not buy margin. The row stays in ``signoff/pending``
-with this figure.
+The routing and hold rows are met, and the setup row is not. THERM settles as late as 1.88 ns
+after a CLKOUT edge, so a THERM path has 0.12 ns and the clock tree's 0.55 ns at the slow corner
+before the next edge reaches its register. The worst path runs from THERM through the engine's
+vote logic into a trim register and misses by 0.84 ns at the slow corner, and the paths into the
+encoder's group counts are as close. Within the earlier window of 1.0 ns the same logic missed by
+0.058 ns, on the addition of the group counts after their register.
+
+A register that captures THERM on CLKOUT ahead of the engine and the encoder would leave each of
+these paths a whole cycle. D would then come one cycle later, and the engine would wait one more
+cycle a bit so that each vote still sees two cycles of settled trim. Neither is built, and the row
+stays in ``signoff/pending`` with the figure of the third run.
 
 Runs outside CI
 ---------------

@@ -199,3 +199,19 @@ Known gaps
   pairs of an outer comparator sit at taps 0.33 V apart. The model takes it as linear from a
   25 mV shift.
 - The searches use the trim bench's ideal STROBE.
+
+Agreement with the transistors
+------------------------------
+
+The converter bench starts the same block runs with the seed of its own header beside its
+transistor runs (``scripts/model_parameters.tcl`` as a command) and runs the model's converter
+bench with ``+ramp`` after the model's own calibration. The ramp moves 0.5 mV a conversion from
+-0.45 to +0.45 V differential, and the model's noise is set to zero there because ngspice's
+devices are silent in transient. The bench prints each model transition and ``agreement_lsb``,
+the largest difference from the transistors' transitions in LSB of 50 mV.
+
+The block runs place the bank in a netlist of their own, so their mismatch draw is not the
+converter's, and each side keeps its own calibration residual. In the ``signoff sim`` run of the
+converter at tt the model's transitions agreed with the transistors' within 5.8 mV except at
+transition 10 (104.0 mV on transistors, 94.8 mV in the model), which gives 0.186 LSB against the
+specification's 0.15 LSB.

@@ -409,6 +409,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     source [file join $root scripts conversions.tcl]
     source [file join $root scripts search.tcl]
     if {[catch {
+        file mkdir $directory
         set parameters [model_parameters::run $directory $root $header $netlist $vdd $vddclk $seed]
         model_parameters::write [file join $directory model.parameters] $parameters
     } message]} {

@@ -37,7 +37,10 @@ proc plots::transition_rows {figures} {
     foreach k [bench::range 1 15] {
         set ideal [expr {$first + ($k - 1) * $lsb}]
         set model [expr {([figure $figures model_transition_${k}_mv] - $ideal) / $lsb}]
-        set dnl [expr {$k < 15 ? [figure $figures dnl_${k}_lsb] : "NaN"}]
+        set dnl NaN
+        if {$k < 15} {
+            set dnl [figure $figures dnl_${k}_lsb]
+        }
         lappend rows [list $k [figure $figures inl_${k}_lsb] $dnl [format %.4f $model]]
     }
     return $rows
@@ -88,7 +91,7 @@ set grid ytics
 set key bottom right
 plot "@DATA@" using 1:2 with linespoints title "INL, transistors", \
      "@DATA@" using ($1+0.5):3 with linespoints title "DNL, transistors", \
-     "@DATA@" using 1:4 with linespoints title "INL, model", \
+     "@DATA@" using 1:4 with linespoints title "Model, against the same fit", \
      0.35 with lines dashtype 2 lc rgb "gray" notitle, -0.35 with lines dashtype 2 lc rgb "gray" notitle
 }]
 
