@@ -101,42 +101,29 @@ proc model_parameters::header {source target seed} {
 }
 
 # CORE FEED
-# Supplies and references through 10 ohm, clock and input through 50 ohm, every code at 32.
+# The deck benches' feed of the core (every code at 32, supplies and references through 10 ohm),
+# with the clock and the input through 50 ohm.
 proc model_parameters::core {channel root netlist vdd vddclk input} {
+    set path [file join $root benches core_feed.spice]
+    if {![file readable $path]} {
+        error "model_parameters: cannot read $path"
+    }
+    set file [open $path r]
+    set feed [read $file]
+    close $file
     puts $channel ".include header_mismatch.spice"
     puts $channel [bench::options]
     puts $channel ".include $netlist"
-    puts $channel ".include [file join $root spice comparator_bank.spice]"
-    puts $channel ".include [file join $root spice flash_core.spice]"
-    puts $channel "vdd vdd 0 $vdd
-vddclk vddclk 0 $vddclk
-vgb vgb_source 0 1.5
-vrt vrt_source 0 0.25
-vrb vrb_source 0 -0.15
-rgb vgb_source vgb 10
-rrt vrt_source vrt 10
-rrb vrb_source vrb 10
-vtrim trim_source 0 $vdd
-vcal cal_source 0 0
-rcal cal_source cal 1k
+    puts $channel ".param vdd=$vdd"
+    puts $channel [string map [list {$ROOT} $root] $feed]
+    puts $channel "vddclk vddclk 0 $vddclk
 vckp ckp_source 0 sin(0.6 0.5 500meg 0 0 0)
 vckn ckn_source 0 sin(0.6 -0.5 500meg 0 0 0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 $input
 rinp inp_source inp 50
-rinn inn_source inn 50
-xcore vdd vddclk 0 vgb vrt vrb inp inn ckp ckn cal
-+ [join [lmap i [bench::range 0 89] {string cat trim$i}]]
-+ [join [lmap k [bench::range 1 15] {string cat therm$k}]]
-+ clkout flash_core"
-    foreach k [bench::range 1 15] {
-        puts $channel "xload_therm$k therm$k 0 cparasitic c=5f"
-    }
-    puts $channel "xload_clkout clkout 0 cparasitic c=5f"
-    foreach i [bench::range 0 89] {
-        puts $channel "rtrim$i trim$i [expr {$i % 6 == 5 ? "trim_source" : 0}] 1k"
-    }
+rinn inn_source inn 50"
 }
 
 # SAMPLING INSTANT AND STROBE
