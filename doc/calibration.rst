@@ -55,7 +55,7 @@ Safe sequences
 The start detector resets to the high state, so a CAL_START held high through reset starts nothing
 and one held high for many cycles calibrates once. An unknown decision or CAL_START reads as low,
 so no code, state or output is ever unknown, and an unknown decision sets the comparator's FAULT
-bit. The co-simulation wrapper (``rtl/cosim.sv``) hands the encoder its comparator bits with
+bit. The logic's top (``rtl/converter_logic.sv``) hands the encoder its comparator bits with
 unknowns read as zero, so D[3:0] stays known as well. The converter and trim benches fail when a
 FAULT bit is set at the end of calibration.
 

@@ -78,7 +78,7 @@ The analog top is ``flash_core`` (``spice/flash_core.spice``) and the logic is
      - Comparator decisions, high when the input lies above the comparator's threshold
    * - CLKOUT
      - out
-     - Clock of the logic, 1.5 ns after the sampling instant
+     - Clock of the logic, the inverse of STROBE, rising about 1.4 ns after the sampling instant
    * - CAL_START
      - in (logic)
      - A rising edge starts a calibration
@@ -93,7 +93,7 @@ The analog top is ``flash_core`` (``spice/flash_core.spice``) and the logic is
      - A comparator whose code ended at 0 or 63 or whose decision was unknown
    * - D[3:0]
      - out (logic)
-     - Output code, registered on CLKOUT
+     - Output code, from registers clocked by CLKOUT
 
 Normal operation
 ----------------
@@ -111,11 +111,11 @@ GATE through the switch threshold.
    * - 0 to 250 ps
      - The hold buffer settles the bus
    * - 250 to 450 ps
-     - STROBE rises and the comparators decide
+     - STROBE rises and the comparators decide within 800 ps
    * - 850 ps
      - The switches reopen
-   * - 1.5 ns
-     - CLKOUT captures THERM[15:1] in the encoder
+   * - 1.37 to 1.48 ns
+     - CLKOUT rises and the logic captures THERM[15:1] (``signoff sim`` of crossing at tt)
 
 Calibration
 -----------
