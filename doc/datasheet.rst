@@ -131,8 +131,8 @@ Performance
 
 Every figure of the first table comes from the schematic netlists of the cells, with estimated
 wire loads, in the whole ``.ci/run`` on a clean clone of commit c3f9008 with an empty HOME (``signoff run`` of
-``signoff/crossclockflash.toml``), which took 61.3 minutes on 8 cores. The clean CI of commit
-455b3de, which changes documents alone after it, gave the same values. The corners are tt (1.2 V,
+``signoff/crossclockflash.toml``), which took 61.3 minutes on 8 cores. The clean CIs of commits
+455b3de and 443e64d gave the same values. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter and trim runs use the
 kit's mismatch libraries with fixed seeds. Nothing is extracted from a layout yet.
 
@@ -262,9 +262,9 @@ comparator, with STROBE from the clock buffer and one kit inverter as load, comp
 these cases.
 
 The real-number model, the logic's bench and its flow were built after that run. The second
-table gives their figures from ``signoff sim`` runs of one bench at a time. The model takes its
-parameters from schematic block runs of the same corner and sample, and its comparator noise is
-an estimate from .noise.
+table gives their figures from the clean CI of commit 443e64d. The model takes its parameters
+from schematic block runs of the same corner and sample, and its comparator noise is an estimate
+from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +285,8 @@ an estimate from .noise.
      - model and schematic
      - at most 0.15 LSB
      - 0.186 LSB
-     - not run
-     - not run
+     - 0.413 LSB
+     - 0.182 LSB
    * - Failed checks of the self-checking bench (logic)
      - RTL and model
      - none
@@ -320,7 +320,8 @@ an estimate from .noise.
 
 The logic and flow rows hold for the RTL and the kit's slow and fast Liberty corners, so they
 are given once. The setup slack misses because THERM settles only 0.12 ns before the CLKOUT edge
-that captures it (``doc/flow.rst``).
+that captures it (``doc/flow.rst``). The agreement misses most at ss_cold, where the model's
+transitions span 677 mV against the transistors' 702 mV (``doc/model.rst``).
 
 Plots
 -----

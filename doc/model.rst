@@ -211,7 +211,10 @@ devices are silent in transient. The bench prints each model transition and ``ag
 the largest difference from the transistors' transitions in LSB of 50 mV.
 
 The block runs place the bank in a netlist of their own, so their mismatch draw is not the
-converter's, and each side keeps its own calibration residual. In the ``signoff sim`` run of the
-converter at tt the model's transitions agreed with the transistors' within 5.8 mV except at
-transition 10 (104.0 mV on transistors, 94.8 mV in the model), which gives 0.186 LSB against the
-specification's 0.15 LSB.
+converter's, and each side keeps its own calibration residual. In the clean CI of commit 443e64d
+the agreement was 0.186 LSB at tt, 0.413 LSB at ss_cold and 0.182 LSB at ff_hot, against the
+specification's 0.15 LSB. At tt the model's transitions agree with the transistors' within 5.8 mV
+except at transition 10 (104.0 mV on transistors, 94.8 mV in the model). At ss_cold the model's
+transitions span 677 mV and the transistors' 702 mV, so the model's gain from the input to the
+comparators is about 3.6 % too high there. The follower fit comes from DC sweeps with the
+switches on, and a transfer read from the held bus in transient runs is not built.

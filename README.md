@@ -34,7 +34,8 @@ decision (`doc/calibration.rst`).
 The datasheet (`doc/datasheet.rst`) gives every row of the specification at every corner with
 its limit, its figure and the run and netlist that gave it. The main figure, the largest
 transition error after trim from an endpoint fit, is 0.154 LSB at tt, 0.256 LSB at ss_cold and
-0.126 LSB at ff_hot against 0.35 LSB, from the schematic in the clean CI of commit c3f9008.
+0.126 LSB at ff_hot against 0.35 LSB, from the schematic in the clean CIs of commits c3f9008 and
+443e64d.
 
 Rows that are not met stand in `signoff/pending` with their reasons and best figures. Cases at the
 crossed corners (slow and hot, fast and cold) are in `doc/crossed_corners.rst`, the tolerance
@@ -59,7 +60,7 @@ OpenROAD with Yosys and the stock OpenROAD flow under `$FLOW_HOME`, the IHP SG13
 | `make test` | Netlists the cells and runs the tests of the project's own measurement code, the calibration engine's Icarus cases, the model's tests and the check that no shipped subcircuit holds an ideal source or switch. A test that fails while listed in `signoff/pending` is printed there and does not fail the run |
 
 CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. The clean-clone run of commit 455b3de took 62.5 minutes
+`signoff/` and prints `signoff/pending`. The clean-clone run of commit 443e64d took 42.5 minutes
 on 8 cores, longer than the 40 minutes it is allowed, and the CPU of each bench and corner in that
 run is in `doc/cpu.rst`.
 
