@@ -34,9 +34,10 @@ bench::mismatch_header [bench::environment HEADER] [file join $directory header_
 # MODEL BLOCK RUNS
 # The model's block simulations of this corner and seed run beside the converter's own runs.
 set model_directory [file join $directory model]
+set seed [bench::header_seed [bench::environment HEADER]]
 file mkdir $model_directory
 set block_runs [model::start_parameters $root $model_directory [bench::environment HEADER] \
-    [bench::environment NETLIST] $vdd $vddclk [bench::header_seed [bench::environment HEADER]]]
+    [bench::environment NETLIST] $vdd $vddclk $seed]
 
 # CORE
 # Supplies and references through 10 ohm, clock and input through 50 ohm, and the core with its logic.
@@ -288,7 +289,7 @@ set channel [open $quiet w]
 puts -nonewline $channel $text
 close $channel
 set ramp_file [file join $model_directory ramp.txt]
-model::run $root $model_directory $quiet [bench::header_seed [bench::environment HEADER]] $ramp_file +ramp
+model::run $root $model_directory $quiet $seed $ramp_file +ramp
 set model_transitions [linearity::transitions [model::read_ramp $ramp_file]]
 set agreement [model::agreement [dict get $result transitions] $model_transitions $lsb]
 

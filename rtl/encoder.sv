@@ -23,8 +23,8 @@ module encoder #(
   end
 
   // The ones are counted in three groups of five ahead of the register and the groups are added
-  // after it, because the whole count takes about 2.7 ns at the slow corner and THERM leaves the
-  // logic 1 ns, while D has the rest of the cycle. D changes on the same edge as before.
+  // after it, because the whole count takes about 2.7 ns at the slow corner and D has the rest of
+  // the cycle for the addition. D changes on the same edge as before.
   always_comb begin
     for (int group = 0; group < 3; group++) begin
       count[group] = '0;
