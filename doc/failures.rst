@@ -484,3 +484,11 @@ The planted follower fault is not seen at ss_cold
   tt and ff_hot but stays at 3.76 at ss_cold (``signoff sim`` of model on a patched copy). The
   model takes the follower's DC transfer, whose gain the fault hardly moves, and sees the fault
   only through the bus common mode falling below the taps. No fix is made yet.
+
+The model's transitions missed the transistors' at ss_cold
+  The converter's model ramp put its transitions within 0.186 LSB of the transistors' at tt and
+  0.182 LSB at ff_hot, but 0.413 LSB at ss_cold, against 0.15 LSB (clean CI of 443e64d). At
+  ss_cold the model's transitions span 677 mV against 702 mV, so its gain to the comparators is
+  about 3.6 % high there. The follower fit comes from DC sweeps with the switches on, and the
+  block runs draw their own mismatch, not the converter's. No fix is made yet, and the row stays
+  in ``signoff/pending``.
